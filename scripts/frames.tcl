@@ -4,7 +4,7 @@
 
 namespace eval frames {
     variable columns {time vint int_en ref_pos ref_neg valid overrange
-                      code0 code1 code2 code3 code4 code5 code6 code7}
+                      code0 code1 code2 code3 code4 code5 code6 code7 input}
 }
 
 # ------------------------------------------------------------------------------
@@ -68,6 +68,28 @@ proc frames::rising_edges {times values threshold} {
         set previous $value
     }
     return $edges
+}
+
+proc frames::falling_edges {times values threshold} {
+    set inverted {}
+    foreach value $values {
+        lappend inverted [expr {-$value}]
+    }
+    return [rising_edges $times $inverted [expr {-$threshold}]]
+}
+
+# Smallest and largest input current in nA over a window.
+proc frames::span {times values from to} {
+    set low [value_at $times $values $from]
+    set high $low
+    foreach time $times value $values {
+        if {$time > $from && $time < $to} {
+            set low [expr {min($low, $value)}]
+            set high [expr {max($high, $value)}]
+        }
+    }
+    set last [value_at $times $values $to]
+    return [list [expr {min($low, $last)}] [expr {max($high, $last)}]]
 }
 
 proc frames::value_at {times values at} {
@@ -161,8 +183,10 @@ proc frames::slope {times vint reference threshold from to guard} {
 # Frame analysis
 # ------------------------------------------------------------------------------
 
-# Returns one dict per complete frame: start, vstart, code, valid, overrange,
-# polarity (+1 for ref_pos, -1 for ref_neg), step and exact.
+# Returns one dict per complete frame: start, stop (end of integration), next,
+# vstart, vnext, code, valid, overrange, polarity (+1 for ref_pos, -1 for
+# ref_neg), step, exact, and the input span in nA over the integrate window
+# (input_min, input_max) and over the whole frame (frame_min, frame_max).
 #
 # The exact code corrects the integer code by the residue left on vint:
 #   exact = code - (vint(next start) - vint(start)) / step
@@ -181,6 +205,7 @@ proc frames::analyse {table period vdd} {
     if {[llength $starts] < 2} {
         error "frames: fewer than two integrate starts in the table"
     }
+    set stops [falling_edges $times [dict get $table int_en] $threshold]
 
     set guard [expr {0.3 * $period}]
     set result {}
@@ -188,6 +213,15 @@ proc frames::analyse {table period vdd} {
         set start [lindex $starts $k]
         set next [lindex $starts [expr {$k + 1}]]
         set sample_at [expr {$next - 0.5 * $period}]
+        set stop $next
+        foreach edge $stops {
+            if {$edge > $start} {
+                set stop [expr {min($edge, $next)}]
+                break
+            }
+        }
+        lassign [span $times [dict get $table input] $start $stop] input_min input_max
+        lassign [span $times [dict get $table input] $start $next] frame_min frame_max
 
         set code 0
         for {set bit 0} {$bit < 8} {incr bit} {
@@ -217,7 +251,8 @@ proc frames::analyse {table period vdd} {
             set polarity -1
         }
 
-        lappend result [dict create start $start next $next \
+        lappend result [dict create start $start stop $stop next $next \
+            input_min $input_min input_max $input_max frame_min $frame_min frame_max $frame_max \
             vstart [value_at $times $vint $start] vnext [value_at $times $vint $next] \
             code $code valid $valid overrange $overrange polarity $polarity step $step]
     }

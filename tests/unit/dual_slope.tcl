@@ -5,17 +5,18 @@
 # Writes a table in the column order of frames.tcl for an ideal converter:
 # integrate N cycles, de-integrate with the reference that brings vint back
 # over vth, stop on the first cycle that crosses, output at the frame end.
-# Positive input current pulls vint down.
+# Positive input current pulls vint down.  A schedule of {time current} pairs
+# replaces the constant input from each time on.
 proc dual_slope_table {path args} {
     set options [dict merge {
         input 20e-9 iref_pos 56e-9 iref_neg 56e-9 capacitance 4e-12
         period 100e-9 cycles 128 frame 288 frames 4 vstart 0.5 vth 0.5
-        vdd 1.2 samples 8 swap_valid 0
+        vdd 1.2 samples 8 swap_valid 0 schedule {}
     } $args]
     dict with options {}
 
     set channel [open $path w]
-    puts $channel "time v(vint) v(int_en) v(ref_pos) v(ref_neg) v(valid) v(ovr) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7)"
+    puts $channel "time v(vint) v(int_en) v(ref_pos) v(ref_neg) v(valid) v(ovr) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(input)"
     set v $vstart
     set time 0.0
     set dt [expr {$period / $samples}]
@@ -29,6 +30,11 @@ proc dual_slope_table {path args} {
             if {$cycle == $cycles} {
                 set polarity [expr {$v < $vth ? 1 : -1}]
                 set mode deintegrate
+            }
+            foreach change $schedule {
+                if {$time >= [lindex $change 0]} {
+                    set input [lindex $change 1]
+                }
             }
             set current 0.0
             set int_en 0
@@ -57,6 +63,7 @@ proc dual_slope_table {path args} {
                 for {set bit 0} {$bit < 8} {incr bit} {
                     lappend row [expr {(($bits >> $bit) & 1) * $vdd}]
                 }
+                lappend row [expr {$input * 1e9}]
                 if {$swap_valid} {
                     set row [lreplace $row 5 6 [lindex $row 6] [lindex $row 5]]
                 }
@@ -72,6 +79,6 @@ proc dual_slope_table {path args} {
             }
         }
     }
-    puts $channel [join [list $time $v [expr {$vdd}] 0 0 [expr {$valid * $vdd}] 0 0 0 0 0 0 0 0 0] " "]
+    puts $channel [join [list $time $v [expr {$vdd}] 0 0 [expr {$valid * $vdd}] 0 0 0 0 0 0 0 0 0 [expr {$input * 1e9}]] " "]
     close $channel
 }

@@ -6,6 +6,8 @@ package require tcltest
 namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
+file mkdir [file join $here .. .. build tests]
+configure -tmpdir [file join $here .. .. build tests]
 source [file join $here .. .. scripts frames.tcl]
 source [file join $here dual_slope.tcl]
 set work [makeDirectory frames_work]
@@ -101,7 +103,7 @@ test garbled-value {a garbled number fails} -body {
     set path [file join $work table.dat]
     dual_slope_table $path input 20e-9
     set channel [open $path a]
-    puts $channel "3e-5 0.5 1.2 0 0 0 0 0 0 0 0 0 0 0 x"
+    puts $channel "3e-5 0.5 1.2 0 0 0 0 0 0 0 0 0 0 0 0 x"
     close $channel
     frames::read_table $path
 } -returnCodes error -match glob -result {*holds 'x'*}

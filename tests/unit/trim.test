@@ -6,6 +6,8 @@ package require tcltest
 namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
+file mkdir [file join $here .. .. build tests]
+configure -tmpdir [file join $here .. .. build tests]
 source [file join $here .. .. scripts trim.tcl]
 
 # exact code of a part whose gain is off by the factor given
