@@ -32,7 +32,10 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-check: test signoff pending
+# The open items are printed whatever the verdict.
+check: test
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # ------------------------------------------------------------------------------
 # Main job

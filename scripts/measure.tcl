@@ -168,6 +168,66 @@ proc measure::ripple {clean rippled {skip 1}} {
     return [dict create shift_lsb $shift shift_exact_lsb $exact_shift pairs $pairs]
 }
 
+# Two columns, time and one voltage, as ngspice wrdata writes them.
+proc measure::read_pairs {path} {
+    if {![file exists $path]} {
+        error "measure: no table at $path"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    set times {}
+    set values {}
+    set number 0
+    foreach line $lines {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {$number == 1 && ![string is double -strict [lindex $fields 0]]} {
+            continue
+        }
+        if {[llength $fields] != 2 || ![string is double -strict [lindex $fields 0]] \
+                || ![string is double -strict [lindex $fields 1]]} {
+            error "measure: line $number of $path is not a time and a value"
+        }
+        lappend times [lindex $fields 0]
+        lappend values [lindex $fields 1]
+    }
+    if {[llength $times] < 2} {
+        error "measure: table $path has no data"
+    }
+    return [list $times $values]
+}
+
+# WE step between ripple phases: the difference of the rippled and the clean
+# run is averaged over the settled second half of each half-period, and the
+# largest change between neighbouring phases is the step.  The charge is what
+# that step pushes through the double layer.
+proc measure::we_step {clean rippled first half_period {double_layer 1e-9}} {
+    lassign $clean clean_times clean_values
+    lassign $rippled ripple_times ripple_values
+    set end [expr {min([lindex $clean_times end], [lindex $ripple_times end])}]
+    set means {}
+    for {set from [expr {$first + 0.5 * $half_period}]} {$from + 0.5 * $half_period <= $end} \
+            {set from [expr {$from + $half_period}]} {
+        set sum 0.0
+        set points 40
+        for {set k 0} {$k < $points} {incr k} {
+            set at [expr {$from + ($k + 0.5) / $points * 0.5 * $half_period}]
+            set sum [expr {$sum + [frames::value_at $ripple_times $ripple_values $at] \
+                                - [frames::value_at $clean_times $clean_values $at]}]
+        }
+        lappend means [expr {$sum / $points}]
+    }
+    if {[llength $means] < 2} {
+        error "measure: fewer than two ripple phases in the run"
+    }
+    set step 0.0
+    foreach previous [lrange $means 0 end-1] mean [lrange $means 1 end] {
+        set step [expr {max($step, abs($mean - $previous))}]
+    }
+    return [dict create we_step_uv [expr {$step * 1e6}] we_charge_fc [expr {$step * $double_layer * 1e15}]]
+}
+
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
@@ -205,6 +265,8 @@ proc measure::main {argv} {
         }
         ripple {
             set result [ripple [table $folder frames.dat] [table $folder frames_ripple.dat]]
+            set result [dict merge $result [we_step [read_pairs [file join $folder we.dat]] \
+                [read_pairs [file join $folder we_ripple.dat]] 2e-6 5e-6]]
             dict for {name value} $result {
                 puts "$name = $value"
             }

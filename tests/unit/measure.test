@@ -147,4 +147,49 @@ test ripple-unpaired {runs whose frames do not line up fail} -body {
     measure::ripple $clean $moved
 } -returnCodes error -match glob -result {measure: no frames*}
 
+# ------------------------------------------------------------------------------
+# WE step
+# ------------------------------------------------------------------------------
+
+# WE of a run sampled every 50 ns, with a square of the given amplitude
+# starting at 2 us and flipping every 5 us, and a slow common drift.
+proc we_run {amplitude} {
+    set times {}
+    set values {}
+    for {set k 0} {$k <= 1000} {incr k} {
+        set time [expr {$k * 50e-9}]
+        set value [expr {0.5 + 1e-6 * $time / 50e-6}]
+        if {$time >= 2e-6} {
+            set phase [expr {int(($time - 2e-6) / 5e-6) % 2}]
+            set value [expr {$value + ($phase ? -$amplitude : $amplitude)}]
+        }
+        lappend times $time
+        lappend values $value
+    }
+    list $times $values
+}
+
+test we-step-known {a 10 uV square is a 20 uV step and 20 fC on 1 nF} -body {
+    set result [measure::we_step [we_run 0] [we_run 10e-6] 2e-6 5e-6]
+    list [format %.2f [dict get $result we_step_uv]] [format %.2f [dict get $result we_charge_fc]]
+} -result {20.00 20.00}
+
+test we-step-none {equal runs have no step} -body {
+    format %.3f [dict get [measure::we_step [we_run 0] [we_run 0] 2e-6 5e-6] we_step_uv]
+} -result 0.000
+
+test we-step-garbled {a garbled WE table fails} -body {
+    set path [file join $work we.dat]
+    set channel [open $path w]
+    puts $channel "time we"
+    puts $channel "0 0.5"
+    puts $channel "1e-9 O.5"
+    close $channel
+    measure::read_pairs $path
+} -returnCodes error -match glob -result {measure: line 3 *}
+
+test we-step-missing {a missing WE table fails} -body {
+    measure::read_pairs [file join $work none.dat]
+} -returnCodes error -match glob -result {measure: no table*}
+
 cleanupTests

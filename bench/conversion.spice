@@ -1,0 +1,29 @@
+linredox conversion, whole circuit at +20 and -20 nA
+
+* ==============================================================================
+* conversion.spice    untrimmed gain from exact codes at +20 and -20 nA
+* ==============================================================================
+
+.param trst=0.5u
+.param trim4=1 trim3=0 trim2=0 trim1=0 trim0=0
+
+VDD  vdd_src 0 {vdd}
+Rvdd vdd_src vdd 0.5
+
+* +20 nA, then -20 nA from the de-integration of the third frame on
+Vlev lev 0 pwl(0 20 78u 20 78.1u -20)
+
+.include $ROOT/bench/include/frontend.spice
+
+.ic v(xch.vint)=0.5
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save xch.vint int_en ref_pos ref_neg valid ovr c0 c1 c2 c3 c4 c5 c6 c7 lev
+tran 5n 150u
+wrdata frames.dat xch.vint int_en ref_pos ref_neg valid ovr c0 c1 c2 c3 c4 c5 c6 c7 lev
+rusage time
+.endc
+.end
