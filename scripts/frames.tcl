@@ -193,7 +193,11 @@ proc frames::slope {times vint reference threshold from to guard} {
 # where step is the vint change of one de-integration cycle in the same frame.
 # A frame whose de-integration is too short for a slope takes the step of the
 # nearest frame of the same polarity.
-proc frames::analyse {table period vdd} {
+#
+# With open_end set, the table's last sample closes a last frame that has not
+# reached its next integrate start: its code is read there and vint there
+# stands for the next start, because vint is held after the flip.
+proc frames::analyse {table period vdd {open_end 0}} {
     set threshold [expr {$vdd / 2.0}]
     set times [dict get $table time]
     set vint [dict get $table vint]
@@ -202,6 +206,9 @@ proc frames::analyse {table period vdd} {
     }
 
     set starts [rising_edges $times [dict get $table int_en] $threshold]
+    if {$open_end} {
+        lappend starts [lindex $times end]
+    }
     if {[llength $starts] < 2} {
         error "frames: fewer than two integrate starts in the table"
     }
@@ -213,6 +220,9 @@ proc frames::analyse {table period vdd} {
         set start [lindex $starts $k]
         set next [lindex $starts [expr {$k + 1}]]
         set sample_at [expr {$next - 0.5 * $period}]
+        if {$open_end && $k == [llength $starts] - 2} {
+            set sample_at $next
+        }
         set stop $next
         foreach edge $stops {
             if {$edge > $start} {

@@ -6,12 +6,12 @@
 # integrate N cycles, de-integrate with the reference that brings vint back
 # over vth, stop on the first cycle that crosses, output at the frame end.
 # Positive input current pulls vint down.  A schedule of {time current} pairs
-# replaces the constant input from each time on.
+# replaces the constant input from each time on; rows after until are left out.
 proc dual_slope_table {path args} {
     set options [dict merge {
         input 20e-9 iref_pos 56e-9 iref_neg 56e-9 capacitance 4e-12
         period 100e-9 cycles 128 frame 288 frames 4 vstart 0.5 vth 0.5
-        vdd 1.2 samples 8 swap_valid 0 schedule {}
+        vdd 1.2 samples 8 swap_valid 0 schedule {} until 1.0
     } $args]
     dict with options {}
 
@@ -67,7 +67,9 @@ proc dual_slope_table {path args} {
                 if {$swap_valid} {
                     set row [lreplace $row 5 6 [lindex $row 6] [lindex $row 5]]
                 }
-                puts $channel [join $row " "]
+                if {$time <= $until} {
+                    puts $channel [join $row " "]
+                }
                 set time [expr {$time + $dt}]
                 set v [expr {$v + $current * $dt / $capacitance}]
             }
@@ -79,6 +81,8 @@ proc dual_slope_table {path args} {
             }
         }
     }
-    puts $channel [join [list $time $v [expr {$vdd}] 0 0 [expr {$valid * $vdd}] 0 0 0 0 0 0 0 0 0 [expr {$input * 1e9}]] " "]
+    if {$time <= $until} {
+        puts $channel [join [list $time $v [expr {$vdd}] 0 0 [expr {$valid * $vdd}] 0 0 0 0 0 0 0 0 0 [expr {$input * 1e9}]] " "]
+    }
     close $channel
 }

@@ -69,6 +69,23 @@ test small-input-borrows-step {at +1 nA the short de-integration borrows no wron
     near [exact_codes input 1e-9 frames 5] [expr {1.0 / 56 * 128}] 0.05
 } -result ok
 
+test open-end {a table cut at cycle 287.5 of frame 2 reads that frame exactly} -body {
+    set path [file join $work table.dat]
+    dual_slope_table $path input 40e-9 cycles 131 frames 4 until [expr {(2 * 288 + 287.5) * 100e-9}]
+    set frames [frames::analyse [frames::read_table $path] 100e-9 1.2 1]
+    list [llength $frames] [near [list [dict get [lindex $frames end] exact]] [expr {40.0 / 56 * 131}] 0.02]
+} -result {2 ok}
+
+test open-end-code {the open frame's integer code is the one just loaded} -body {
+    set path [file join $work table.dat]
+    dual_slope_table $path input 40e-9 frames 3 until [expr {(2 * 288 + 287.5) * 100e-9}]
+    set open [frames::analyse [frames::read_table $path] 100e-9 1.2 1]
+    dual_slope_table $path input 40e-9 frames 3
+    set closed [frames::analyse [frames::read_table $path] 100e-9 1.2]
+    # the table's first frame starts high, so frame 2 is the second found
+    expr {[dict get [lindex $open end] code] == [dict get [lindex $closed 1] code]}
+} -result 1
+
 # ------------------------------------------------------------------------------
 # Faults that must show
 # ------------------------------------------------------------------------------
