@@ -1,0 +1,247 @@
+# ==============================================================================
+# trim_bench.tcl    production trim on transistors, then held points
+# ==============================================================================
+
+set scripts [file dirname [file normalize [info script]]]
+source [file join $scripts frames.tcl]
+source [file join $scripts trim.tcl]
+
+namespace eval bench {
+    variable root       [file dirname $::scripts]
+    variable period     100e-9
+    variable frame      288
+    variable input_na   40.0
+    variable trim_vdd   1.2
+    variable trim_temp  27
+    variable held       {{1.08 0} {1.08 70} {1.32 0} {1.32 70}}
+    variable vectors    {xch.vint int_en ref_pos ref_neg valid ovr c0 c1 c2 c3 c4 c5 c6 c7 lev}
+}
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+proc bench::slurp {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# The corner's model lines, with its temperature and supply replaced.
+proc bench::header {vdd temp} {
+    set lines {}
+    foreach line [split [slurp $::env(SIGNOFF_HEADER)] "\n"] {
+        if {[regexp -nocase {^\s*\.temp\s} $line] || [regexp -nocase {^\s*\.param\s+vdd\s*=} $line]} {
+            continue
+        }
+        lappend lines $line
+    }
+    lappend lines ".temp $temp" ".param vdd=$vdd" ".options method=gear reltol=1e-4"
+    return [join $lines "\n"]
+}
+
+# The front end with its $ROOT and $PDK_ROOT references made absolute.
+proc bench::frontend {} {
+    variable root
+    set text [slurp [file join $root bench include frontend.spice]]
+    return [string map [list {$ROOT} $root {$PDK_ROOT} $::env(PDK_ROOT)] $text]
+}
+
+proc bench::deck {path vdd temp code control} {
+    variable input_na
+    set bits {}
+    for {set bit 4} {$bit >= 0} {incr bit -1} {
+        lappend bits "trim$bit=[expr {($code >> $bit) & 1}]"
+    }
+    set channel [open $path w]
+    puts $channel "linredox trim at $vdd V and $temp C"
+    puts $channel [header $vdd $temp]
+    puts $channel ".include $::env(SIGNOFF_NETLIST)"
+    puts $channel ".param trst=0.5u"
+    puts $channel ".param [join $bits { }]"
+    puts $channel "VDD  vdd_src 0 {vdd}"
+    puts $channel "Rvdd vdd_src vdd 0.5"
+    puts $channel "Vlev lev 0 $input_na"
+    puts $channel [frontend]
+    puts $channel ".ic v(xch.vint)=0.5"
+    puts $channel ".control"
+    puts $channel "set num_threads=1"
+    puts $channel "set wr_singlescale"
+    puts $channel "set wr_vecnames"
+    puts $channel $control
+    puts $channel ".endc"
+    puts $channel ".end"
+    close $channel
+}
+
+# ------------------------------------------------------------------------------
+# ngspice in pipe mode, for one continuous transient
+# ------------------------------------------------------------------------------
+
+proc bench::start {deck log} {
+    variable ngspice
+    variable ngspice_log
+    set ngspice [open "|ngspice -p $deck 2>@1" r+]
+    fconfigure $ngspice -buffering line
+    set ngspice_log [open $log w]
+}
+
+# Sends one command and returns its output.  A marker echoed after it shows
+# where the output ends; an error line or a dead ngspice fails the bench.
+proc bench::send {command} {
+    variable ngspice
+    variable ngspice_log
+    puts $ngspice $command
+    puts $ngspice "echo @@done@@"
+    set output {}
+    while {1} {
+        if {[gets $ngspice line] < 0} {
+            if {[eof $ngspice]} {
+                error "trim bench: ngspice ended during '$command'"
+            }
+            continue
+        }
+        puts $ngspice_log $line
+        if {[string match "*@@done@@*" $line] && ![string match "*echo*" $line]} {
+            break
+        }
+        lappend output $line
+    }
+    foreach line $output {
+        if {[regexp -nocase {^\s*error|timestep too small|singular matrix} $line]} {
+            error "trim bench: ngspice said '$line' during '$command'"
+        }
+    }
+    return $output
+}
+
+proc bench::stop {} {
+    variable ngspice
+    variable ngspice_log
+    catch {puts $ngspice quit}
+    catch {close $ngspice}
+    close $ngspice_log
+}
+
+# Runs the paused transient on to the given time.
+proc bench::advance {time} {
+    send "delete all"
+    send "stop when time > $time"
+    send "resume"
+}
+
+proc bench::table {path} {
+    variable vectors
+    file delete $path
+    send "wrdata $path [join $vectors { }]"
+    return [frames::read_table $path]
+}
+
+# ------------------------------------------------------------------------------
+# Readout during the search
+# ------------------------------------------------------------------------------
+
+# The trim pins are set during frame k and latch at the start of frame k + 1.
+# The run stops half a cycle before frame k + 2, where the code of frame
+# k + 1 has loaded and vint is held, and its exact code is the readout.
+proc bench::readout {code} {
+    variable period
+    variable frame
+    variable next_start
+    variable probes_log
+    for {set bit 4} {$bit >= 0} {incr bit -1} {
+        send "alter @vtrim$bit\[dc\] = [expr {(($code >> $bit) & 1) * $::bench::trim_vdd}]"
+    }
+    advance [expr {$next_start + ($frame - 0.5) * $period}]
+    set frames [frames::analyse [table [file join $::env(SIGNOFF_DIR) search.dat]] $period $::bench::trim_vdd 1]
+    set last [lindex $frames end]
+    if {abs([dict get $last start] - $next_start) > 2 * $period} {
+        error "trim bench: frame started at [dict get $last start], expected $next_start"
+    }
+    set next_start [expr {[dict get $last start] + $frame * $period}]
+    lappend probes_log [list $code [dict get $last code] [dict get $last exact]]
+    return [dict get $last exact]
+}
+
+# ------------------------------------------------------------------------------
+# Held points
+# ------------------------------------------------------------------------------
+
+# Each held point runs as its own ngspice, all at once, and gives the exact
+# code of the second frame after reset.
+proc bench::held {code} {
+    variable held
+    variable vectors
+    variable period
+    set jobs {}
+    foreach point $held {
+        lassign $point vdd temp
+        set name "held_${vdd}V_${temp}C"
+        set folder [file join $::env(SIGNOFF_DIR) $name]
+        file mkdir $folder
+        deck [file join $folder held.spice] $vdd $temp $code \
+            "save [join $vectors { }]\ntran 5n 90u\nwrdata frames.dat [join $vectors { }]"
+        lappend jobs [list $point $folder [open "|sh -c {cd $folder && exec ngspice -b held.spice > held.log 2>&1}" r]]
+    }
+    set results {}
+    foreach job $jobs {
+        lassign $job point folder channel
+        if {[catch {close $channel} message]} {
+            error "trim bench: held point $point failed: $message"
+        }
+        set frames [frames::analyse [frames::read_table [file join $folder frames.dat]] $period [lindex $point 0]]
+        if {[llength $frames] < 2} {
+            error "trim bench: held point $point gave [llength $frames] frames"
+        }
+        lappend results [list $point [dict get [lindex $frames 1] exact]]
+    }
+    return $results
+}
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+proc bench::main {} {
+    variable period
+    variable frame
+    variable next_start
+    variable probes_log {}
+    variable trim_vdd
+    variable trim_temp
+    variable vectors
+
+    set folder $::env(SIGNOFF_DIR)
+    set deck [file join $folder search.spice]
+    deck $deck $trim_vdd $trim_temp 16 "save [join $vectors { }]"
+    set began [clock milliseconds]
+
+    start $deck [file join $folder search.log]
+    send "stop when time > 3u"
+    send "tran 5n 400u"
+    set first [frames::analyse [table [file join $folder search.dat]] $period $trim_vdd 1]
+    set next_start [expr {[dict get [lindex $first end] start] + $frame * $period}]
+    set result [trim::search bench::readout]
+    stop
+    trim::record [file join $folder trim_record.txt] $result
+
+    set untrimmed [expr {[lindex $probes_log 0 2] - [trim::target]}]
+    foreach probe $probes_log {
+        puts [format "probe trim %2d  code %4d  exact %7.3f" {*}$probe]
+    }
+    puts "trim_code = [dict get $result trim]"
+    puts "untrimmed_error_lsb = [format %.4f $untrimmed]"
+
+    foreach point [held [dict get $result trim]] {
+        lassign $point where exact
+        puts [format "held at %s V, %s C: exact %.3f" {*}$where $exact]
+        puts "gain_error_lsb = [format %.4f [expr {$exact - [trim::target]}]]"
+    }
+    puts "wall_seconds = [expr {([clock milliseconds] - $began) / 1000.0}]"
+}
+
+if {[catch bench::main message]} {
+    puts stderr $message
+    exit 1
+}
