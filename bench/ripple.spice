@@ -14,6 +14,7 @@ Rvdd vdd_rip vdd 0.5
 Vlev lev 0 20
 
 .include $ROOT/bench/include/frontend.spice
+.include $ROOT/bench/include/logic_cosim.spice
 
 .ic v(xch.vint)=0.5
 

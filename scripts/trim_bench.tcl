@@ -41,10 +41,11 @@ proc bench::header {vdd temp} {
     return [join $lines "\n"]
 }
 
-# The front end with its $ROOT and $PDK_ROOT references made absolute.
+# The front end and the d_cosim logic with $ROOT and $PDK_ROOT made absolute.
 proc bench::frontend {} {
     variable root
     set text [slurp [file join $root bench include frontend.spice]]
+    append text "\n" [slurp [file join $root bench include logic_cosim.spice]]
     return [string map [list {$ROOT} $root {$PDK_ROOT} $::env(PDK_ROOT)] $text]
 }
 
