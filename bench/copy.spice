@@ -1,0 +1,105 @@
+conveyor copy bench
+* ------------------------------------------------------------------------------
+* copy.spice    conveyor copy error over one integrate phase
+* ------------------------------------------------------------------------------
+
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* ==============================================================================
+* Stimulus
+* ==============================================================================
+
+.param iin    = 50n
+.param vout   = 0.5
+.param dem_on = 1
+.param ncyc   = 128
+.param tstart = 1u
+.param tframe = 28.8u
+.param tcycle = 100n
+.param tedge  = 1n
+.param thalf  = {ncyc*tcycle/2}
+.param vdem   = {vdd*dem_on}
+
+Vdd      vdd    0      {vdd}
+
+* bias currents
+Ibp      ibp    0      1u
+Ibn      vdd    ibn    1u
+
+* command and counter potentials
+Vcmd     vcmd_s 0      0.5
+Rcmd     vcmd_s vcmd   1k
+Vce      vce_s  0      0.5
+Rce      vce_s  vce    1k
+
+* electrode, input current positive into WE
+Rs       we_m   e      5k
+Vwe      we_m   we     0
+Cdl      e      vce    1n
+Rct      e      vce    100meg
+Iin      vce    e      {iin}
+
+* integrator stand-in, iout held by a source through an ammeter
+Vout     vo     0      {vout}
+Vam      vo     iout   0
+
+* dem falls at each integrate start and rises at half the phase length
+Vdemi    dem_in 0      PWL(0 {vdem} {tstart} {vdem} {tstart+tedge} 0
++                          {tstart+thalf} 0 {tstart+thalf+tedge} {vdem}
++                          {tstart+tframe} {vdem} {tstart+tframe+tedge} 0
++                          {tstart+tframe+thalf} 0 {tstart+tframe+thalf+tedge} {vdem})
+Xdembuf  dem    dem_in vdd 0 sg13g2_buf_2
+
+Xdut     vdd 0 we vcmd iout dem ibp ibn conveyor
+
+* ==============================================================================
+* Runs
+* ==============================================================================
+
+.control
+set num_threads=1
+save i(vam) i(vwe)
+
+* one run each: input current, iout voltage, dem toggling, cycles, figure
+* (figure 1 is a percentage, 2 an error current, 3 the iout current itself)
+set run_iin  = ( 50n  -50n  50n   -50n  50n  -50n  1n  -1n  1n  -1n  0   50n  -50n  1n  -1n )
+set run_vout = ( 0.5  0.5   0.32  0.68  0.5  0.5   0.5 0.5  0.5 0.5  0.5 0.5  0.5   0.5 0.5 )
+set run_dem  = ( 1    1     1     1     1    1     1   1    1   1    1   0    0     0   0   )
+set run_ncyc = ( 128  128   128   128   127  127   128 128  127 127  128 128  128   128 128 )
+set run_kind = ( 1    1     1     1     1    1     2   2    2   2    3   1    1     2   2   )
+set run_name = ( error_50n_pct error_50n_pct error_50n_pct error_50n_pct error_50n_pct
++                error_50n_pct error_1n_pa error_1n_pa error_1n_pa error_1n_pa iout_0n_pa
++                error_50n_dem_off_pct error_50n_dem_off_pct error_1n_dem_off_pa
++                error_1n_dem_off_pa )
+
+let run = 1
+while run <= 15
+  alterparam iin    = $run_iin[$&run]
+  alterparam vout   = $run_vout[$&run]
+  alterparam dem_on = $run_dem[$&run]
+  alterparam ncyc   = $run_ncyc[$&run]
+  reset
+  let t_stop = 1u + 28.8u + $run_ncyc[$&run] * 100n
+  tran 10n $&t_stop 0 50n
+
+  * second integrate phase judged
+  let window = $run_ncyc[$&run] * 100n
+  let t_from = 1u + 28.8u
+  let t_to   = t_from + window
+  meas tran q_out integ i(vam) from=$&t_from to=$&t_to
+  meas tran q_in  integ i(vwe) from=$&t_from to=$&t_to
+  let kind  = $run_kind[$&run]
+  let value = abs(100 * (q_out - q_in) / q_in)
+  if kind = 2
+    let value = abs((q_out - q_in) / window * 1e12)
+  end
+  if kind = 3
+    let value = q_out / window * 1e12
+  end
+  echo "$run_name[$&run] = $&value"
+  destroy all
+  let run = run + 1
+end
+.endc
+
+.end

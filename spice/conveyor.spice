@@ -1,0 +1,172 @@
+* ------------------------------------------------------------------------------
+* conveyor.spice    potentiostat conveyor with DEM current mirrors
+* ------------------------------------------------------------------------------
+
+.subckt conveyor VDD VSS we vcmd iout dem ibp_conv ibn_conv
+
+* ==============================================================================
+* Bias
+* ==============================================================================
+
+* bias inputs, 1 uA each; unit finger 1u/2u PMOS and 0.5u/2u NMOS at 0.1 uA
+XPbias   ibp_conv ibp_conv VDD VDD sg13_lv_pmos w=10u  l=2u ng=10
+XNbias   ibn_conv ibn_conv VSS VSS sg13_lv_nmos w=5u   l=2u ng=10
+
+* OTA cascode gate, 0.2 uA into a narrow long diode
+XNvcp    vcasp ibn_conv VSS VSS   sg13_lv_nmos w=1u   l=2u ng=2
+XPvcp    vcasp vcasp VDD VDD      sg13_lv_pmos w=0.5u l=8u
+
+* ==============================================================================
+* OTA, folded cascode with PMOS input
+* ==============================================================================
+
+* 3 uA tail; the 80 um2 input devices run in weak inversion for about 11 MHz
+* into the follower gates. A larger pair lowers the flicker noise but its gate
+* leakage at WE is not copied (17 pA at tt for 320 um2), so it stays at 80 um2.
+XPtail   tail ibp_conv VDD VDD    sg13_lv_pmos w=30u  l=2u ng=30
+XPinL    foldl vcmd tail tail     sg13_lv_pmos w=80u  l=1u ng=8
+XPinR    foldr we   tail tail     sg13_lv_pmos w=80u  l=1u ng=8
+
+* 0.5 uA PMOS sources on top, so that they set no reference for gn
+XPtopL   upl ibp_conv VDD VDD     sg13_lv_pmos w=5u   l=2u ng=5
+XPtopR   upr ibp_conv VDD VDD     sg13_lv_pmos w=5u   l=2u ng=5
+XPcasL   ol   vcasp upl VDD       sg13_lv_pmos w=4u   l=0.5u ng=2
+XPcasR   gn   vcasp upr VDD       sg13_lv_pmos w=4u   l=0.5u ng=2
+
+* The load mirror sits at the bottom, so gn is referred to VSS and a supply
+* step does not reach WE through the OTA output (92 dB at DC). Sinks of W/L = 1
+* at 2 uA keep the fold nodes near 0.3 V and add little to the offset.
+XNcasL   ol    ol    foldl VSS    sg13_lv_nmos w=2u   l=1u
+XNcasR   gn    ol    foldr VSS    sg13_lv_nmos w=2u   l=1u
+XNsinkL  foldl foldl VSS VSS      sg13_lv_nmos w=4u   l=4u
+XNsinkR  foldr foldl VSS VSS      sg13_lv_nmos w=4u   l=4u
+
+* ==============================================================================
+* Class-AB battery and followers
+* ==============================================================================
+
+* Nbat runs as a follower from VDD and only Pbat is a diode, so the battery
+* stays out of triode at ff and 70 C; IQ = Ib / sqrt(20 x 1.25) ideally,
+* 16.5 nA at tt and 13 to 21 nA over the corners
+XNbat    VDD gn mid VSS           sg13_lv_nmos w=100u l=1u ng=10
+XPbat    gp gp mid mid            sg13_lv_pmos w=50u  l=1u ng=5
+XNsinkB  gp ibn_conv VSS VSS      sg13_lv_nmos w=0.5u l=2u
+
+* follower gates referred to VSS against supply steps, 300 fF and 150 fF
+XCgn     gn VSS cap_cmim w=14u l=14u
+XCgp     gp VSS cap_cmim w=10u l=10u
+
+* Mp is wide for gp headroom at +50 nA and WE = 0.4 V at the slow corner;
+* Mn is small because its gate-drain leakage lands on the PMOS mirror input
+XMn      xp gn we VSS             sg13_lv_nmos w=5u   l=1u
+XMp      xn gp we we              sg13_lv_pmos w=40u  l=1u ng=4
+
+* ==============================================================================
+* NMOS mirror, diode input and regulated output
+* ==============================================================================
+
+* pair A/B, swapped by dem; three 3u/10u in series give W/L = 0.1, which
+* keeps the diode gate near 0.12 V at ff and 70 C and balances its gate
+* leakage against the saturation margin
+XNmirA1  na  xn  na1 VSS          sg13_lv_nmos w=3u l=10u
+XNmirA2  na1 xn  na2 VSS          sg13_lv_nmos w=3u l=10u
+XNmirA3  na2 xn  VSS VSS          sg13_lv_nmos w=3u l=10u
+XNmirB1  nb  xn  nb1 VSS          sg13_lv_nmos w=3u l=10u
+XNmirB2  nb1 xn  nb2 VSS          sg13_lv_nmos w=3u l=10u
+XNmirB3  nb2 xn  VSS VSS          sg13_lv_nmos w=3u l=10u
+* minimum-width switches, so their charge and gate current stay small
+XSna1    na demb xn VSS           sg13_lv_nmos w=0.3u l=0.13u
+XSna2    na demt dn2 VSS          sg13_lv_nmos w=0.3u l=0.13u
+XSnb1    nb demt xn VSS           sg13_lv_nmos w=0.3u l=0.13u
+XSnb2    nb demb dn2 VSS          sg13_lv_nmos w=0.3u l=0.13u
+
+* output regulation, dn2 follows xn; 20 nA tail, 60 um2 pair and 120 um2
+* loads hold the offset sigma near 0.7 mV; a larger pair loads xn and slows
+* the DEM settling
+XPa2t    a2t ibp_conv VDD VDD     sg13_lv_pmos w=1u   l=10u
+XPa2d    a2d xn  a2t a2t          sg13_lv_pmos w=6u  l=10u
+* 4% wider to cancel the systematic offset from the load drain voltages
+XPa2o    cn2 dn2 a2t a2t          sg13_lv_pmos w=6.25u l=10u
+* load stacks keep their gate above 0.1 V at ff, like the mirror
+XNa2d1   a2d  a2d a2d1 VSS        sg13_lv_nmos w=3u  l=10u
+XNa2d2   a2d1 a2d a2d2 VSS        sg13_lv_nmos w=3u  l=10u
+XNa2d3   a2d2 a2d a2d3 VSS        sg13_lv_nmos w=3u  l=10u
+XNa2d4   a2d3 a2d VSS  VSS        sg13_lv_nmos w=3u  l=10u
+XNa2o1   cn2  a2d a2o1 VSS        sg13_lv_nmos w=3u  l=10u
+XNa2o2   a2o1 a2d a2o2 VSS        sg13_lv_nmos w=3u  l=10u
+XNa2o3   a2o2 a2d a2o3 VSS        sg13_lv_nmos w=3u  l=10u
+XNa2o4   a2o3 a2d VSS  VSS        sg13_lv_nmos w=3u  l=10u
+* 0.6 pF puts the loop crossover below the dn2 pole at 4 nA and lets dn2
+* settle within a DEM half phase
+XCn2     cn2 VSS cap_cmim w=20u l=20u
+XNcas2   iout cn2 dn2 VSS         sg13_lv_nmos w=4u  l=0.5u
+
+* ==============================================================================
+* PMOS mirror, diode input and regulated output
+* ==============================================================================
+
+* pair C/D, swapped by dem; 80 um2 each for a pair sigma near 1.2%, and
+* W/L = 5 keeps xp above WE + 0.1 V at -50 nA at the slow corner
+XPmirC   pc xp VDD VDD            sg13_lv_pmos w=20u l=4u ng=2
+XPmirD   pd xp VDD VDD            sg13_lv_pmos w=20u l=4u ng=2
+XSpc1    pc demt xp VDD           sg13_lv_pmos w=0.5u l=0.13u
+XSpc2    pc demb dp2 VDD          sg13_lv_pmos w=0.5u l=0.13u
+XSpd1    pd demb xp VDD           sg13_lv_pmos w=0.5u l=0.13u
+XSpd2    pd demt dp2 VDD          sg13_lv_pmos w=0.5u l=0.13u
+
+* output regulation, dp2 follows xp; 40 nA tail, 40 um2 pair
+XNa3t    a3t ibn_conv VSS VSS     sg13_lv_nmos w=0.5u l=10u
+XNa3d    a3d xp  a3t VSS          sg13_lv_nmos w=4u  l=10u
+XNa3o    a3o dp2 a3t VSS          sg13_lv_nmos w=4u  l=10u
+XPa3d    a3d a3d VDD VDD          sg13_lv_pmos w=6u  l=10u
+XPa3o    a3o a3d VDD VDD          sg13_lv_pmos w=6u  l=10u
+XCp2     a3o VSS cap_cmim w=20u l=20u
+
+* cascode gate shifted down from a3o so the amplifier stays out of triode
+XNf3     VDD a3o cp2 VSS          sg13_lv_nmos w=4u  l=1u
+XNf3s    cp2 ibn_conv VSS VSS     sg13_lv_nmos w=0.5u l=10u
+
+* small cascode: its junction and gate leakage land on iout
+XPcas2   iout cp2 dp2 VDD         sg13_lv_pmos w=2u  l=0.5u
+
+* ==============================================================================
+* Wire loads
+* ==============================================================================
+
+* estimated routing capacitance until the block is drawn
+Cwire_we    we    VSS 30f
+Cwire_iout  iout  VSS 20f
+Cwire_gn    gn    VSS 15f
+Cwire_gp    gp    VSS 15f
+Cwire_mid   mid   VSS 10f
+Cwire_xn    xn    VSS 15f
+Cwire_dn2   dn2   VSS 10f
+Cwire_cn2   cn2   VSS 5f
+Cwire_xp    xp    VSS 15f
+Cwire_dp2   dp2   VSS 10f
+Cwire_cp2   cp2   VSS 5f
+Cwire_na    na    VSS 5f
+Cwire_nb    nb    VSS 5f
+Cwire_pc    pc    VSS 5f
+Cwire_pd    pd    VSS 5f
+Cwire_demt  demt  VSS 10f
+Cwire_demb  demb  VSS 10f
+Cwire_foldl foldl VSS 10f
+Cwire_foldr foldr VSS 10f
+
+* ==============================================================================
+* dem phases
+* ==============================================================================
+
+* two inverters give demt, a pass gate and one inverter give demb, so both
+* switch phases see about the same delay from dem
+XPinv1   dem1 dem  VDD VDD        sg13_lv_pmos w=0.6u l=0.13u
+XNinv1   dem1 dem  VSS VSS        sg13_lv_nmos w=0.3u l=0.13u
+XPinv2   demt dem1 VDD VDD        sg13_lv_pmos w=0.6u l=0.13u
+XNinv2   demt dem1 VSS VSS        sg13_lv_nmos w=0.3u l=0.13u
+XPpass   dem2 VSS  dem VDD        sg13_lv_pmos w=0.6u l=0.13u
+XNpass   dem2 VDD  dem VSS        sg13_lv_nmos w=0.3u l=0.13u
+XPinv3   demb dem2 VDD VDD        sg13_lv_pmos w=0.6u l=0.13u
+XNinv3   demb dem2 VSS VSS        sg13_lv_nmos w=0.3u l=0.13u
+
+.ends conveyor
