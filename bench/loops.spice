@@ -1,36 +1,94 @@
-conveyor local loops bench
-* ------------------------------------------------------------------------------
-* loops.spice    phase margin of the regulating amplifier loops
-* ------------------------------------------------------------------------------
+linredox local loops, every feedback amplifier besides the potentiostat
+
+* ==============================================================================
+* loops.spice    phase margin of the regulating and buffer loops
+* ==============================================================================
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+Vdd      vdd    0      {vdd}
+
 * ==============================================================================
-* Conveyor
+* Bias generator, vdump buffer
+* ==============================================================================
+
+xbias vdd 0 b_ibp_conv b_ibn_conv b_ibn_int b_ibn_cmp b_vth b_vdump bias
+
+xd_ibp_conv b_ibp_conv b_ibp_conv vdd vdd sg13_lv_pmos w=2u l=1u
+xd_ibn_conv b_ibn_conv b_ibn_conv 0 0 sg13_lv_nmos w=2u l=1u
+xd_ibn_int b_ibn_int b_ibn_int 0 0 sg13_lv_nmos w=1u l=1u
+xd_ibn_cmp b_ibn_cmp b_ibn_cmp 0 0 sg13_lv_nmos w=1u l=1u
+
+* The buffer follows vth with unity feedback, so its loop gain is H / (1 - H)
+* with H = vdump / vth. The AC drive reaches vth through 1 F, which leaves the
+* operating point to the bias generator's own reference.
+vac b_drive 0 dc 0 ac 1
+cac b_drive b_vth 1
+idump 0 b_vdump 0
+
+* ==============================================================================
+* Integrator, references and buffers
+* ==============================================================================
+
+iref 0 i_iref 56n
+cref i_iref 0 100f
+ibn_int 0 i_ibn_int 250n
+cbn_int i_ibn_int 0 20f
+vdump_src i_vdump_src 0 0.5
+rdump i_vdump_src i_vdump 5k
+iout 0 i_iout 0
+ciout i_iout 0 20f
+
+* Both references are steered onto vint, which a source holds at each level.
+* At loop frequencies the 4 pF is close to a short anyway.
+vint i_vint 0 0.5
+vpos i_ref_pos 0 {vdd}
+vneg i_ref_neg 0 {vdd}
+ven i_int_en 0 0
+
+xint vdd 0 i_iout i_iref i_vint i_vdump i_int_en i_ref_pos i_ref_neg i_ibn_int integrator
+
+* Every loop is measured by two AC current injections, one at each of two
+* nodes on the loop (g, the driving node, and b, the returned node). With the
+* four transimpedances Zgg, Zbg, Zgb and Zbb the return ratio of the
+* amplifier that drives g from b is T = -Zgb Zbg / (Zgg Zbb), and it needs no
+* break in the loop. The buffer's feedback from g to b is the resistor alone,
+* which is reciprocal, so its part of Zgb is taken out:
+* T = (Zbg - Zgb) Zbg / (Zgg Zbb - Zbg^2).
+ineg_g 0 xint.g_neg dc 0 ac 0
+ineg_b 0 xint.n_neg dc 0 ac 0
+ipos_g 0 xint.g_pos dc 0 ac 0
+ipos_b 0 xint.p_pos dc 0 ac 0
+ibuf_g 0 xint.n_gate dc 0 ac 0
+ibuf_b 0 xint.n_sense dc 0 ac 0
+ifol_g 0 xint.p_gate dc 0 ac 0
+ifol_b 0 xint.q_p dc 0 ac 0
+
+* ==============================================================================
+* Conveyor, mirror regulation
 * ==============================================================================
 
 .param iin = 1n
 
-Vdd      vdd    0      {vdd}
-Ibp      ibp    0      1u
-Ibn      vdd    ibn    1u
+Ibp c_ibp 0 1u
+Ibn vdd c_ibn 1u
 
-Vcmd     vcmd_s 0      0.5
-Rcmd     vcmd_s vcmd   1k
-Vce      vce_s  0      0.5
-Rce      vce_s  vce    1k
+Vcmd c_vcmd_s 0 0.5
+Rcmd c_vcmd_s c_vcmd 1k
+Vce c_vce_s 0 0.5
+Rce c_vce_s c_vce 1k
 
-Rs       we     e      5k
-Cdl      e      vce    1n
-Rct      e      vce    100meg
-Iin      vce    e      {iin}
+Rs c_we c_e 5k
+Cdl c_e c_vce 1n
+Rct c_e c_vce 100meg
+Iin c_vce c_e {iin}
 
-Vout     iout   0      0.5
+Vout c_iout 0 0.5
 
-Vdemi    dem_in 0      0
-Xdembuf  dem    dem_in vdd 0 sg13g2_buf_2
+Vdemi c_dem_in 0 0
+Xdembuf c_dem c_dem_in vdd 0 sg13g2_buf_2
 
-Xdut     vdd 0 we vcmd iout dem ibp ibn conveyor
+Xconv vdd 0 c_we c_vcmd c_iout c_dem c_ibp c_ibn conveyor
 
 * Each loop is cut into an amplifier (input node to output node) and a return
 * path (output node back to input node). A test current into the input node
@@ -39,24 +97,116 @@ Xdut     vdd 0 we vcmd iout dem ibp ibn conveyor
 * their product. This is exact for one-way blocks; the small gate-capacitance
 * path back through the cascode enters both ratios. The injections carry no
 * DC current.
-Inn_in   0 xdut.dn2 DC 0 AC 0
-Inn_out  0 xdut.cn2 DC 0 AC 0
-Inp_in   0 xdut.dp2 DC 0 AC 0
-Inp_out  0 xdut.a3o DC 0 AC 0
+Inn_in 0 xconv.dn2 DC 0 AC 0
+Inn_out 0 xconv.cn2 DC 0 AC 0
+Inp_in 0 xconv.dp2 DC 0 AC 0
+Inp_out 0 xconv.a3o DC 0 AC 0
 
-* ==============================================================================
-* Conveyor loops
-* ==============================================================================
+.save v(b_vth) v(b_vdump)
+.save v(xint.g_neg) v(xint.n_neg) v(xint.g_pos) v(xint.p_pos)
+.save v(xint.n_gate) v(xint.n_sense) v(xint.p_gate) v(xint.q_p)
+.save v(xconv.dn2) v(xconv.cn2) v(xconv.dp2) v(xconv.a3o)
 
 .control
 set num_threads=1
-save xdut.dn2 xdut.cn2 xdut.dp2 xdut.a3o
 
+* ------------------------------------------------------------------------------
+* Bias generator, at three dumped currents
+* ------------------------------------------------------------------------------
+let loads = vector(3)
+let loads[0] = -120e-9
+let loads[1] = 0
+let loads[2] = 120e-9
+let index = 0
+while index < 3
+  let load = loads[index]
+  alter idump dc = $&load
+  ac dec 50 100 1g
+  let gain  = v(b_vdump) / v(b_vth)
+  let loop  = gain / (1 - gain)
+  let mag   = vdb(loop)
+  meas ac fc when mag=0 fall=1
+  let phase = 180 + 180 / pi * cph(loop)
+  meas ac pm find phase at=fc
+  let pm_deg = pm
+  let fc_khz = fc / 1e3
+  echo "pm_deg = $&pm_deg"
+  echo "crossover_khz = $&fc_khz"
+  let index = index + 1
+end
+
+* ------------------------------------------------------------------------------
+* Integrator, four loops at three levels of vint
+* ------------------------------------------------------------------------------
+* 0 and 1 are the I_REF- and I_REF+ regulators, 2 the buffer onto the NMOS
+* output gates and 3 the follower that closes the PMOS input diode.
+foreach level 0.32 0.5 0.68
+  alter vint dc = $level
+  foreach loop 0 1 2 3
+    if $loop = 0
+      set name = i_ref_neg
+      set source = ineg
+      set node_g = xint.g_neg
+      set node_b = xint.n_neg
+    end
+    if $loop = 1
+      set name = i_ref_pos
+      set source = ipos
+      set node_g = xint.g_pos
+      set node_b = xint.p_pos
+    end
+    if $loop = 2
+      set name = gate_buffer
+      set source = ibuf
+      set node_g = xint.n_gate
+      set node_b = xint.n_sense
+    end
+    if $loop = 3
+      set name = input_follower
+      set source = ifol
+      set node_g = xint.p_gate
+      set node_b = xint.q_p
+    end
+
+    alter {$source}_g ac = 1
+    ac dec 20 1 1g
+    set plot_g = $curplot
+    alter {$source}_g ac = 0
+    alter {$source}_b ac = 1
+    ac dec 20 1 1g
+    alter {$source}_b ac = 0
+    let zgg = {$plot_g}.v($node_g)
+    let zbg = {$plot_g}.v($node_b)
+    let zgb = v($node_g)
+    let zbb = v($node_b)
+    if $loop = 2
+      let gain = (zbg - zgb) * zbg / (zgg * zbb - zbg * zbg)
+    else
+      let gain = -(zgb * zbg) / (zgg * zbb)
+    end
+    let gain_db = db(gain)
+    let phase = cph(gain) * 180 / pi
+    meas ac crossover when gain_db = 0 fall = 1
+    meas ac phase_at find phase at = crossover
+    let pm = 180 + phase_at
+    echo "pm_deg = $&pm"
+    let dc_gain = gain_db[0]
+    echo "loop $name at vint $level: dc gain $&dc_gain dB, crossover $&crossover Hz"
+    destroy $plot_g
+  end
+end
+
+* ------------------------------------------------------------------------------
+* Conveyor, last because it resets the circuit for each input current
+* ------------------------------------------------------------------------------
+* Counters live in the const plot, which destroy all leaves alone.
+destroy all
+setplot const
 * loops: NMOS output regulation (dn2 to cn2), PMOS output regulation (dp2 to a3o)
 set loop_in  = ( inn_in  inp_in  )
 set loop_out = ( inn_out inp_out )
-set node_in  = ( xdut.dn2 xdut.dp2 )
-set node_out = ( xdut.cn2 xdut.a3o )
+set node_in  = ( xconv.dn2 xconv.dp2 )
+set node_out = ( xconv.cn2 xconv.a3o )
 set run_iin  = ( 1n 50n -50n )
 
 let point = 1
