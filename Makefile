@@ -6,11 +6,26 @@ SHELL   := /bin/bash
 CONFIG  := signoff/linredox.toml
 TCLSH   ?= tclsh
 
-.PHONY: all logic test unit signoff pending check demo clean
+.PHONY: all logic gates test unit signoff pending check demo clean
 
-all: logic
+all: logic gates
 
 include rtl/logic.mk
+
+# ------------------------------------------------------------------------------
+# Logic as XSPICE gates, for the whole-circuit decks
+# ------------------------------------------------------------------------------
+
+GATES := build/logic/linredox_ctrl_gates
+
+gates: $(GATES).spice
+
+$(GATES).json: rtl/linredox_ctrl.sv flow/xspice.tcl
+	@mkdir -p $(@D)
+	yosys -q -l $(GATES).log -c flow/xspice.tcl
+
+$(GATES).spice: $(GATES).json flow/gates_to_xspice.tcl
+	$(TCLSH) flow/gates_to_xspice.tcl $< $@
 
 # ------------------------------------------------------------------------------
 # Tests

@@ -14,7 +14,7 @@ Rvdd vdd_src vdd 0.5
 Vlev lev 0 pwl(0 20 78u 20 78.1u -20)
 
 .include $ROOT/bench/include/frontend.spice
-.include $ROOT/bench/include/logic_cosim.spice
+.include $ROOT/bench/include/logic_gates.spice
 
 .ic v(xch.vint)=0.5
 
@@ -23,7 +23,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save xch.vint int_en ref_pos ref_neg valid ovr c0 c1 c2 c3 c4 c5 c6 c7 lev
-tran 25n 150u
+tran 10n 150u
 wrdata frames.dat xch.vint int_en ref_pos ref_neg valid ovr c0 c1 c2 c3 c4 c5 c6 c7 lev
 rusage time
 .endc

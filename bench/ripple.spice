@@ -1,9 +1,11 @@
-linredox ripple, whole circuit at 20 nA with and without supply ripple
+linredox ripple, whole circuit at 20 nA under a square supply ripple
 
 * ==============================================================================
 * ripple.spice    50 mV, 100 kHz square ripple with 10 ns edges
 * ==============================================================================
 
+* The ripple bench runs this deck twice from the same start, with ripple at
+* 0 and at 50 mV, and compares the codes frame by frame.
 .param trst=0.5u ripple=0
 .param trim4=1 trim3=0 trim2=0 trim1=0 trim0=0
 
@@ -14,7 +16,7 @@ Rvdd vdd_rip vdd 0.5
 Vlev lev 0 20
 
 .include $ROOT/bench/include/frontend.spice
-.include $ROOT/bench/include/logic_cosim.spice
+.include $ROOT/bench/include/logic_gates.spice
 
 .ic v(xch.vint)=0.5
 
@@ -23,14 +25,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save xch.vint int_en ref_pos ref_neg valid ovr c0 c1 c2 c3 c4 c5 c6 c7 lev we
-tran 5n 125u
+tran 10n 125u
 wrdata frames.dat xch.vint int_en ref_pos ref_neg valid ovr c0 c1 c2 c3 c4 c5 c6 c7 lev
 wrdata we.dat we
-alterparam ripple=0.05
-reset
-tran 5n 125u
-wrdata frames_ripple.dat xch.vint int_en ref_pos ref_neg valid ovr c0 c1 c2 c3 c4 c5 c6 c7 lev
-wrdata we_ripple.dat we
 rusage time
 .endc
 .end

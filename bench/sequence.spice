@@ -26,7 +26,7 @@ Vlev lev 0 pwl(
 + 645.1u 20  )
 
 .include $ROOT/bench/include/frontend.spice
-.include $ROOT/bench/include/logic_cosim.spice
+.include $ROOT/bench/include/logic_gates.spice
 
 .control
 set num_threads=1

@@ -263,14 +263,6 @@ proc measure::main {argv} {
             }
             puts "failures = [llength $failures]"
         }
-        ripple {
-            set result [ripple [table $folder frames.dat] [table $folder frames_ripple.dat]]
-            set result [dict merge $result [we_step [read_pairs [file join $folder we.dat]] \
-                [read_pairs [file join $folder we_ripple.dat]] 2e-6 5e-6]]
-            dict for {name value} $result {
-                puts "$name = $value"
-            }
-        }
         default {
             error "measure: unknown bench '$bench'"
         }

@@ -5,9 +5,9 @@
 set scripts [file dirname [file normalize [info script]]]
 source [file join $scripts frames.tcl]
 source [file join $scripts trim.tcl]
+source [file join $scripts deck.tcl]
 
 namespace eval bench {
-    variable root       [file dirname $::scripts]
     variable period     100e-9
     variable frame      288
     variable input_na   40.0
@@ -15,65 +15,15 @@ namespace eval bench {
     variable trim_temp  27
     variable held       {{1.08 0} {1.08 70} {1.32 0} {1.32 70}}
     variable vectors    {xch.vint int_en ref_pos ref_neg valid ovr c0 c1 c2 c3 c4 c5 c6 c7 lev}
+    variable template   [file join $deck::root bench trim.spice]
 }
 
-# ------------------------------------------------------------------------------
-# Decks
-# ------------------------------------------------------------------------------
-
-proc bench::slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# The corner's model lines, with its temperature and supply replaced.
-proc bench::header {vdd temp} {
-    set lines {}
-    foreach line [split [slurp $::env(SIGNOFF_HEADER)] "\n"] {
-        if {[regexp -nocase {^\s*\.temp\s} $line] || [regexp -nocase {^\s*\.param\s+vdd\s*=} $line]} {
-            continue
-        }
-        lappend lines $line
-    }
-    lappend lines ".temp $temp" ".param vdd=$vdd" ".options method=gear reltol=1e-4"
-    return [join $lines "\n"]
-}
-
-# The front end and the d_cosim logic with $ROOT and $PDK_ROOT made absolute.
-proc bench::frontend {} {
-    variable root
-    set text [slurp [file join $root bench include frontend.spice]]
-    append text "\n" [slurp [file join $root bench include logic_cosim.spice]]
-    return [string map [list {$ROOT} $root {$PDK_ROOT} $::env(PDK_ROOT)] $text]
-}
-
-proc bench::deck {path vdd temp code control} {
-    variable input_na
+proc bench::trim_bits {code} {
     set bits {}
     for {set bit 4} {$bit >= 0} {incr bit -1} {
-        lappend bits "trim$bit=[expr {($code >> $bit) & 1}]"
+        dict set bits trim$bit [expr {($code >> $bit) & 1}]
     }
-    set channel [open $path w]
-    puts $channel "linredox trim at $vdd V and $temp C"
-    puts $channel [header $vdd $temp]
-    puts $channel ".include $::env(SIGNOFF_NETLIST)"
-    puts $channel ".param trst=0.5u"
-    puts $channel ".param [join $bits { }]"
-    puts $channel "VDD  vdd_src 0 {vdd}"
-    puts $channel "Rvdd vdd_src vdd 0.5"
-    puts $channel "Vlev lev 0 $input_na"
-    puts $channel [frontend]
-    puts $channel ".ic v(xch.vint)=0.5"
-    puts $channel ".control"
-    puts $channel "set num_threads=1"
-    puts $channel "set wr_singlescale"
-    puts $channel "set wr_vecnames"
-    puts $channel $control
-    puts $channel ".endc"
-    puts $channel ".end"
-    close $channel
+    return $bits
 }
 
 # ------------------------------------------------------------------------------
@@ -175,23 +125,22 @@ proc bench::held {code} {
     variable held
     variable vectors
     variable period
-    set jobs {}
+    variable template
+    set decks {}
     foreach point $held {
         lassign $point vdd temp
-        set name "held_${vdd}V_${temp}C"
-        set folder [file join $::env(SIGNOFF_DIR) $name]
+        set folder [file join $::env(SIGNOFF_DIR) "held_${vdd}V_${temp}C"]
         file mkdir $folder
-        deck [file join $folder held.spice] $vdd $temp $code \
-            "save [join $vectors { }]\ntran 5n 90u\nwrdata frames.dat [join $vectors { }]"
-        lappend jobs [list $point $folder [open "|sh -c {cd $folder && exec ngspice -b held.spice > held.log 2>&1}" r]]
+        set path [file join $folder held.spice]
+        deck::write $template $path $vdd $temp [trim_bits $code] \
+            "tran 10n 90u\nwrdata frames.dat [join $vectors { }]"
+        lappend decks $path
     }
+    deck::run_all $decks
     set results {}
-    foreach job $jobs {
-        lassign $job point folder channel
-        if {[catch {close $channel} message]} {
-            error "trim bench: held point $point failed: $message"
-        }
-        set frames [frames::analyse [frames::read_table [file join $folder frames.dat]] $period [lindex $point 0]]
+    foreach point $held path $decks {
+        set frames [frames::analyse [frames::read_table [file join [file dirname $path] frames.dat]] \
+            $period [lindex $point 0]]
         if {[llength $frames] < 2} {
             error "trim bench: held point $point gave [llength $frames] frames"
         }
@@ -212,17 +161,22 @@ proc bench::main {} {
     variable trim_vdd
     variable trim_temp
     variable vectors
+    variable template
 
     set folder $::env(SIGNOFF_DIR)
     set deck [file join $folder search.spice]
-    deck $deck $trim_vdd $trim_temp 16 "save [join $vectors { }]"
+    deck::write $template $deck $trim_vdd $trim_temp [trim_bits 16]
     set began [clock milliseconds]
 
     start $deck [file join $folder search.log]
     send "stop when time > 3u"
-    send "tran 5n 400u"
-    set first [frames::analyse [table [file join $folder search.dat]] $period $trim_vdd 1]
-    set next_start [expr {[dict get [lindex $first end] start] + $frame * $period}]
+    send "tran 10n 400u"
+    set first [table [file join $folder search.dat]]
+    set starts [frames::rising_edges [dict get $first time] [dict get $first int_en] [expr {$trim_vdd / 2.0}]]
+    if {[llength $starts] == 0} {
+        error "trim bench: no frame has started by 3 us"
+    }
+    set next_start [expr {[lindex $starts end] + $frame * $period}]
     set result [trim::search bench::readout]
     stop
     trim::record [file join $folder trim_record.txt] $result

@@ -33,11 +33,9 @@ Rref    iref 0 100G
 Cref    iref 0 100f
 
 * ------------------------------------------------------------------------------
-* Clock, reset and trim pins
+* Reset and trim pins
 * ------------------------------------------------------------------------------
 
-Vclk   clk_src 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
-Rclk   clk_src clk 50
 Vrst   rst_src 0 pwl(0 0 {trst} 0 {trst + 10n} {vdd})
 Rrst   rst_src rst_n 1k
 Vtrim4 trim4 0 {trim4 * vdd}

@@ -2,8 +2,17 @@
 * logic_cosim.spice    conversion logic in Icarus through d_cosim
 * ==============================================================================
 
-Ain [clk rst_n trim4 trim3 trim2 trim1 trim0 cmp]
-+ [d_clk d_rst_n d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_cmp] bridge_in
+* The clock is a digital oscillator here, because d_cosim cannot take back
+* an edge that an adc_bridge sent before ngspice rejected the time step, and
+* repeated clock edges shortened frames. The channel sees only the buffered
+* logic outputs, whose edges stay real.
+Vosc   osc_cntl 0 1
+Aosc   osc_cntl d_clk clock
+.model clock d_osc cntl_array=[0 2] freq_array=[10e6 10e6] duty_cycle=0.5
++ init_phase=180 rise_delay=100p fall_delay=100p
+
+Ain [rst_n trim4 trim3 trim2 trim1 trim0 cmp]
++ [d_rst_n d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_cmp] bridge_in
 .model bridge_in adc_bridge in_low={0.4 * vdd} in_high={0.6 * vdd} rise_delay=10p fall_delay=10p
 
 * ------------------------------------------------------------------------------

@@ -1,0 +1,94 @@
+# ==============================================================================
+# deck.tcl    bench decks for command benches, and parallel ngspice runs
+# ==============================================================================
+
+namespace eval deck {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+proc deck::slurp {path} {
+    if {![file exists $path]} {
+        error "deck: no file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# The corner's model lines from signoff, with its temperature and supply
+# replaced where a bench holds the macro at another point.
+proc deck::header {vdd temp} {
+    set lines {}
+    foreach line [split [slurp $::env(SIGNOFF_HEADER)] "\n"] {
+        if {[regexp -nocase {^\s*\.temp\s} $line] || [regexp -nocase {^\s*\.param\s+vdd\s*=} $line]} {
+            continue
+        }
+        lappend lines $line
+    }
+    lappend lines ".temp $temp" ".param vdd=$vdd" ".options method=gear reltol=1e-4"
+    lappend lines ".include $::env(SIGNOFF_NETLIST)"
+    return [join $lines "\n"]
+}
+
+# A project deck made runnable outside signoff: the header goes under the
+# title line, $ROOT and $PDK_ROOT become absolute, each override is a later
+# .param, which ngspice takes over the deck's own, and the commands go at the
+# end of the control section.
+proc deck::write {source target vdd temp {overrides {}} {commands {}}} {
+    variable root
+    set text [string map [list {$ROOT} $root {$PDK_ROOT} $::env(PDK_ROOT)] [slurp $source]]
+    set lines [split $text "\n"]
+    set body [join [lrange $lines 1 end] "\n"]
+    set control [string first "\n.control" $body]
+    if {$control < 0} {
+        error "deck: $source has no control section"
+    }
+    set finish [string first "\n.endc" $body]
+    if {$finish < $control} {
+        error "deck: $source has no end of its control section"
+    }
+    set body [string replace $body $finish $finish "\n$commands\n"]
+    set params {}
+    dict for {name value} $overrides {
+        lappend params ".param $name=$value"
+    }
+    set channel [open $target w]
+    puts $channel [lindex $lines 0]
+    puts $channel [header $vdd $temp]
+    puts $channel [string range $body 0 $control]
+    puts $channel [join $params "\n"]
+    puts $channel [string range $body [expr {$control + 1}] end]
+    close $channel
+}
+
+# Runs ngspice on each deck in its own folder, all at once, and fails when
+# any of them fails or reports an error.
+proc deck::run_all {decks} {
+    set jobs {}
+    foreach path $decks {
+        set folder [file dirname $path]
+        set name [file tail $path]
+        lappend jobs [list $path [open "|sh -c {cd $folder && exec ngspice -b $name > [file rootname $name].log 2>&1}" r]]
+    }
+    set failed {}
+    foreach job $jobs {
+        lassign $job path channel
+        if {[catch {close $channel} message]} {
+            lappend failed "$path: $message"
+        }
+    }
+    foreach job $jobs {
+        set path [lindex $job 0]
+        set log [slurp "[file rootname $path].log"]
+        foreach line [split $log "\n"] {
+            if {[regexp {^\s*Error|timestep too small|[Mm]ismatched XSPICE} $line]} {
+                lappend failed "$path: $line"
+                break
+            }
+        }
+    }
+    if {[llength $failed] > 0} {
+        error "deck: [join $failed {; }]"
+    }
+}
