@@ -32,7 +32,7 @@ The whole-circuit decks run the synthesised logic as XSPICE gates and flops
 flow/gates_to_xspice.tcl writes the subcircuit). ngspice backs these up with
 the analog time step. The clock that drives them is a digital oscillator,
 so the clock adds no analog breakpoints. The channel still sees every control
-signal through a kit buffer with real edges. The conversion deck at the
-typical corner gave exact codes of +45.00 and -44.91 at +/-20 nA with the
-gates, against +44.96 and -44.87 from the d_cosim run before the edges were
-lost. The RTL itself is checked in Icarus by the logic bench.
+signal through a kit buffer with real edges. With the gates, the conversion
+deck at the typical corner gave exact codes of +45.00 and -44.91 at +/-20 nA
+and frames of exactly 288 cycles. The RTL itself is checked in Icarus by the
+logic bench.
