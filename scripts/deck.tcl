@@ -6,6 +6,10 @@ namespace eval deck {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
+# Included files name the project as $ROOT, which ngspice reads from the
+# environment.
+set ::env(ROOT) $deck::root
+
 proc deck::slurp {path} {
     if {![file exists $path]} {
         error "deck: no file $path"
