@@ -30,7 +30,7 @@ proc deck::header {vdd temp} {
         }
         lappend lines $line
     }
-    lappend lines ".temp $temp" ".param vdd=$vdd" ".options method=gear reltol=1e-4"
+    lappend lines ".temp $temp" ".param vdd=$vdd"
     lappend lines ".include $::env(SIGNOFF_NETLIST)"
     return [join $lines "\n"]
 }

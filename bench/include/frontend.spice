@@ -8,6 +8,10 @@
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+* Trapezoidal integration here, because gear stopped on 'timestep too small'
+* at a comparator strobe with the supply rippled, and trap did not.
+.options method=trap
+
 * ------------------------------------------------------------------------------
 * Electrode, Randles cell
 * ------------------------------------------------------------------------------
