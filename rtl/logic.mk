@@ -1,5 +1,5 @@
 # ==============================================================================
-# logic.mk    conversion logic builds, benches and kit-cell netlist
+# logic.mk    conversion logic benches and kit-cell netlist
 # ==============================================================================
 
 PDK_ROOT     ?= /opt/pdk
@@ -11,19 +11,9 @@ LOGIC_RTL    := rtl/linredox_ctrl.sv
 LOGIC_CELLS  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 IVERILOG_OPT := -g2012 -Wall
 
-.PHONY: logic logic-cosim logic-benches logic-test logic-synth
+.PHONY: logic logic-benches logic-test logic-synth
 
-logic: logic-cosim logic-benches logic-synth
-
-# ------------------------------------------------------------------------------
-# d_cosim image
-# ------------------------------------------------------------------------------
-
-logic-cosim: $(LOGIC_BUILD)/linredox_ctrl_cosim.vvp
-
-$(LOGIC_BUILD)/linredox_ctrl_cosim.vvp: rtl/linredox_ctrl_cosim.sv $(LOGIC_RTL)
-	@mkdir -p $(@D)
-	$(IVERILOG) $(IVERILOG_OPT) -s linredox_ctrl_cosim -o $@ $^
+logic: logic-benches logic-synth
 
 # ------------------------------------------------------------------------------
 # Benches

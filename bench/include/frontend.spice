@@ -4,7 +4,7 @@
 
 * The including deck supplies node vdd, the input level node lev (nA as volts)
 * and the parameters trst (reset release) and trim4 .. trim0 (0 or 1), and
-* includes one of the two logic views, logic_cosim.spice or logic_cells.spice.
+* includes one of the two logic views, logic_gates.spice or logic_cells.spice.
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
