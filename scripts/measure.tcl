@@ -87,23 +87,32 @@ proc measure::conversion {frames level} {
 # ------------------------------------------------------------------------------
 
 # A wrong conversion is a valid frame whose code lies outside the ideal codes
-# of the input seen in its window, widened by the gain tolerance and two LSB;
-# a valid frame with overrange; an overrange frame on a steady input inside
-# +/-50 nA; a valid frame whose input exceeds the range; or a level inside the
-# range with no valid steady frame at all.
+# of the inputs seen over its window and the frame before it (the electrode
+# delivers a step's charge with a 5 us time constant), widened by the gain
+# tolerance and two LSB; a valid frame with overrange; a valid frame whose
+# whole window lies beyond the range; an overrange frame on a steady input
+# inside +/-50 nA; or a level inside the range with no valid steady frame.
 proc measure::sequence {frames {gain_tolerance 0.10} {range_na 50.0}} {
     set failures {}
     set levels_seen [dict create]
     set levels_valid [dict create]
     for {set k 0} {$k < [llength $frames]} {incr k} {
         set frame [lindex $frames $k]
-        set low [ideal [dict get $frame input_min]]
-        set high [ideal [dict get $frame input_max]]
+        set input_low [dict get $frame input_min]
+        set input_high [dict get $frame input_max]
+        if {$k > 0} {
+            set before [lindex $frames [expr {$k - 1}]]
+            set input_low [expr {min($input_low, [dict get $before frame_min])}]
+            set input_high [expr {max($input_high, [dict get $before frame_max])}]
+        }
+        set low [ideal $input_low]
+        set high [ideal $input_high]
         set slack [expr {$gain_tolerance * max(abs($low), abs($high)) + 2.0}]
         set code [dict get $frame code]
         set valid [dict get $frame valid]
         set overrange [dict get $frame overrange]
         set inside [expr {max(abs([dict get $frame input_min]), abs([dict get $frame input_max])) <= $range_na}]
+        set beyond [expr {[dict get $frame input_min] > $range_na || [dict get $frame input_max] < -$range_na}]
         set steady [steady $frames $k]
 
         if {$steady} {
@@ -115,8 +124,8 @@ proc measure::sequence {frames {gain_tolerance 0.10} {range_na 50.0}} {
         }
         if {$valid && $overrange} {
             lappend failures "frame $k: valid with overrange"
-        } elseif {$valid && !$inside} {
-            lappend failures "frame $k: valid code $code for [dict get $frame input_max] nA beyond the range"
+        } elseif {$valid && $beyond} {
+            lappend failures "frame $k: valid code $code for [dict get $frame input_min] nA beyond the range"
         } elseif {$valid && ($code < $low - $slack || $code > $high + $slack)} {
             lappend failures "frame $k: code $code outside [format %.1f [expr {$low - $slack}]] to [format %.1f [expr {$high + $slack}]]"
         }

@@ -107,6 +107,27 @@ test sequence-no-valid {a level that never gives a valid frame is counted} -body
     measure::sequence $frames
 } -result {{level 1.000 nA: no valid frame}}
 
+test sequence-step-before-window {a frame just after a step may read between the levels} -body {
+    set frames [staircase {1 20}]
+    lset frames 3 [dict replace [lindex $frames 3] code 22]
+    measure::sequence $frames
+} -result {}
+
+test sequence-step-into-overrange {a valid in-range code while the input rises past 50 nA passes} -body {
+    set frames [staircase {50 80}]
+    lset frames 2 [dict replace [lindex $frames 2] input_max 80 frame_max 80 code 122]
+    foreach k {3 4 5} {
+        lset frames $k [dict replace [lindex $frames $k] overrange 1 valid 0 code 127]
+    }
+    measure::sequence $frames
+} -result {}
+
+test sequence-wrong-after-step {a code beyond both levels around a step is still counted} -body {
+    set frames [staircase {1 20}]
+    lset frames 3 [dict replace [lindex $frames 3] code 60]
+    llength [measure::sequence $frames]
+} -result 1
+
 # ------------------------------------------------------------------------------
 # Ripple
 # ------------------------------------------------------------------------------
