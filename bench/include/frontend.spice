@@ -8,9 +8,10 @@
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* Trapezoidal integration here, because gear stopped on 'timestep too small'
-* at a comparator strobe with the supply rippled, and trap did not.
-.options method=trap
+* Trapezoidal integration and a 10 TOhm shunt on every node, because gear
+* alone stopped on 'timestep too small' at comparator strobes (rippled supply,
+* slow corner), and the shunt, 50 fA at 0.5 V, ended that.
+.options method=trap rshunt=1e13
 
 * ------------------------------------------------------------------------------
 * Electrode, Randles cell
