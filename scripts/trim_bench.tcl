@@ -169,12 +169,20 @@ proc bench::main {} {
     set began [clock milliseconds]
 
     start $deck [file join $folder search.log]
+    # the first frame starts after the bias settles and vint is acquired,
+    # later at the slow corner; look in 5 us steps, ten at the most
     send "stop when time > 3u"
     send "tran 10n 400u"
-    set first [table [file join $folder search.dat]]
-    set starts [frames::rising_edges [dict get $first time] [dict get $first int_en] [expr {$trim_vdd / 2.0}]]
+    set starts {}
+    for {set look 1} {$look <= 10 && [llength $starts] == 0} {incr look} {
+        if {$look > 1} {
+            advance [expr {3e-6 + ($look - 1) * 5e-6}]
+        }
+        set first [table [file join $folder search.dat]]
+        set starts [frames::rising_edges [dict get $first time] [dict get $first int_en] [expr {$trim_vdd / 2.0}]]
+    }
     if {[llength $starts] == 0} {
-        error "trim bench: no frame has started by 3 us"
+        error "trim bench: no frame has started by 48 us"
     }
     set next_start [expr {[lindex $starts end] + $frame * $period}]
     set result [trim::search bench::readout]
