@@ -30,7 +30,45 @@ their mismatch cancels within one conversion. The datasheet is
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet), with
+the blocks as transistors and the logic as XSPICE gates. Run A is the whole
+`signoff run signoff/linredox.toml` on commit 8f6a7b1, 37 minutes of wall
+time and 141 CPU minutes on 8 cores. Run B is `signoff sim` of the
+whole-circuit benches on commit 889b859, after the decks got their node
+shunt. Worst means the worst value over the corners tt, slow and fast and,
+where the row has samples, over its fixed-seed mismatch samples.
+
+| row | limit | worst | where | run | status |
+|---|---|---|---|---|---|
+| copy_error_50n | 1 % | 0.77 % | fast, 16 samples | A | met |
+| copy_error_1n | 50 pA | 53.9 pA | fast, sample 5 | A | open |
+| copy_error_50n_dem_off (reported) | none | 3.57 % | 16 samples | A | reported |
+| copy_error_1n_dem_off (reported) | none | 532 pA | 16 samples | A | reported |
+| gain_error_trimmed | +/-1.37 LSB | see below | | B | open |
+| gain_error_untrimmed (reported) | none | -1.50 LSB at tt, -0.74 LSB at fast | tt, fast | A | reported |
+| gain_asymmetry | 3 % | 0.73 % | slow, 16 samples | A | met |
+| ripple_code_shift | 1 LSB | 2 LSB (exact code 1.48 LSB) | slow and fast | B | open |
+| we_potential_error | +/-12 mV | -2.96 mV (3 sigma) | fast, 30 samples | A | met |
+| loop_phase_margin | 50 deg | 76.9 deg | slow | A | met |
+| power | 40 uW | 14.19 uW without the logic | tt | B | open |
+| model_agreement | 2 LSB | no model yet | | | open |
+| enob (stretch) | 7.0 bit | no model yet | | | open |
+| input_noise (stretch) | 30 pA | 273 pA folded into the code, 28.7 pA as a plain 1 kHz integral | fast | A | missed |
+| conversion_sequence | 0 | SEQUENCE | tt | B | SEQSTATUS |
+| conversion_gain | +/-10 % | -1.84 % | slow | B | met |
+| local_loop_phase_margin | 45 deg | 50.4 deg | slow | A | met |
+| bias_startup | 100 us | 10.7 us | slow | A | met |
+| logic_bench, logic_reset | 0 | 0, 0 | Icarus | A | met |
+| logic_setup_slack, logic_hold_slack | 0 ns | 28.52 ns, 0.118 ns | flow corners | A | met |
+| logic_route_violations | 0 | 0 | | A | met |
+
+The trim search converged on transistors in run A at tt (trim 18, from an
+untrimmed -1.50 LSB) and at fast (trim 17, from -0.74 LSB), but some held
+points stopped on 'timestep too small', so the trimmed row has no complete
+figure yet. The exact code of a conversion frame costs about 47 s of CPU at
+the typical corner (conversion deck, 245 s for 5.2 frames), against the
+plan's aim of 15 s. The open items, with their reasons, are in
+[signoff/pending](signoff/pending).
 
 ## Set-up and use
 
