@@ -54,7 +54,7 @@ where the row has samples, over its fixed-seed mismatch samples.
 | model_agreement | 2 LSB | no model yet | | | open |
 | enob (stretch) | 7.0 bit | no model yet | | | open |
 | input_noise (stretch) | 30 pA | 273 pA folded into the code, 28.7 pA as a plain 1 kHz integral | fast | A | missed |
-| conversion_sequence | 0 | SEQUENCE | tt | B | SEQSTATUS |
+| conversion_sequence | 0 | 0 wrong of 23 frames | tt | B | met |
 | conversion_gain | +/-10 % | -1.84 % | slow | B | met |
 | local_loop_phase_margin | 45 deg | 50.4 deg | slow | A | met |
 | bias_startup | 100 us | 10.7 us | slow | A | met |
