@@ -35,7 +35,7 @@ the blocks as transistors and the logic as XSPICE gates. Run A is the whole
 `signoff run signoff/linredox.toml` on commit 8f6a7b1, 37 minutes of wall
 time and 141 CPU minutes on 8 cores. Run B is `signoff sim` of the
 whole-circuit benches on commit 889b859, after the decks got their node
-shunt. Worst means the worst value over the corners tt, slow and fast and,
+shunt. CI is the clean-clone run of `.ci/run` on commit beac4ab. Worst means the worst value over the corners tt, slow and fast and,
 where the row has samples, over its fixed-seed mismatch samples.
 
 | row | limit | worst | where | run | status |
@@ -45,7 +45,7 @@ where the row has samples, over its fixed-seed mismatch samples.
 | copy_error_50n_dem_off (reported) | none | 3.57 % | 16 samples | A | reported |
 | copy_error_1n_dem_off (reported) | none | 532 pA | 16 samples | A | reported |
 | gain_error_trimmed | +/-1.37 LSB | see below | | B | open |
-| gain_error_untrimmed (reported) | none | -1.50 LSB at tt, -0.74 LSB at fast | tt, fast | A | reported |
+| gain_error_untrimmed (reported) | none | -1.69 LSB | slow (tt -1.50, fast -0.74) | CI | reported |
 | gain_asymmetry | 3 % | 0.73 % | slow, 16 samples | A | met |
 | ripple_code_shift | 1 LSB | 2 LSB (exact code 1.48 LSB) | slow and fast | B | open |
 | we_potential_error | +/-12 mV | -2.96 mV (3 sigma) | fast, 30 samples | A | met |
@@ -62,10 +62,10 @@ where the row has samples, over its fixed-seed mismatch samples.
 | logic_setup_slack, logic_hold_slack | 0 ns | 28.52 ns, 0.118 ns | flow corners | A | met |
 | logic_route_violations | 0 | 0 | | A | met |
 
-The trim search converged on transistors in run A at tt (trim 18, from an
-untrimmed -1.50 LSB) and at fast (trim 17, from -0.74 LSB), but some held
-points stopped on 'timestep too small', so the trimmed row has no complete
-figure yet. The exact code of a conversion frame costs about 47 s of CPU at
+In the CI run the trim search converged on transistors at every corner
+(trim 18, 18 and 17 at tt, slow and fast), and the held points that finished
+read -0.15 to -0.42 LSB, but the held runs at 1.08 V stopped on 'timestep too
+small', so the trimmed row has no complete figure yet. The exact code of a conversion frame costs about 47 s of CPU at
 the typical corner (conversion deck, 245 s for 5.2 frames), against the
 plan's aim of 15 s. The open items, with their reasons, are in
 [signoff/pending](signoff/pending).
@@ -84,7 +84,10 @@ stands in [signoff/pending](signoff/pending), the list of open items.
 | `make demo` | builds the logic and converts +20 nA and -20 nA on the whole transistor-level channel at the typical corner, printing the codes |
 | `make check` | what CI runs: builds everything, runs the unit tests, runs `signoff run signoff/linredox.toml` whole and prints the open items |
 
-`.ci/run` installs the Debian packages it uses and calls `make check`.
+`.ci/run` installs the Debian packages it uses and calls `make check`. On a
+fresh clone with an empty HOME it took about 35 minutes of wall time on this
+machine's 8 cores (commit beac4ab), ending in SIGNOFF OPEN with the open
+items of signoff/pending.
 
 ## Layout of the project
 
