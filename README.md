@@ -44,7 +44,7 @@ where the row has samples, over its fixed-seed mismatch samples.
 | copy_error_1n | 50 pA | 53.9 pA | fast, sample 5 | A | open |
 | copy_error_50n_dem_off (reported) | none | 3.57 % | 16 samples | A | reported |
 | copy_error_1n_dem_off (reported) | none | 532 pA | 16 samples | A | reported |
-| gain_error_trimmed | +/-1.37 LSB | see below | | B | open |
+| gain_error_trimmed | +/-1.37 LSB | see below | | CI | open |
 | gain_error_untrimmed (reported) | none | -1.69 LSB | slow (tt -1.50, fast -0.74) | CI | reported |
 | gain_asymmetry | 3 % | 0.73 % | slow, 16 samples | A | met |
 | ripple_code_shift | 1 LSB | 2 LSB (exact code 1.48 LSB) | slow and fast | B | open |
