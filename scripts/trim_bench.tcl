@@ -10,7 +10,6 @@ source [file join $scripts deck.tcl]
 namespace eval bench {
     variable period     100e-9
     variable frame      288
-    variable input_na   40.0
     variable trim_vdd   1.2
     variable trim_temp  27
     variable held       {{1.08 0} {1.08 70} {1.32 0} {1.32 70}}
