@@ -4,6 +4,7 @@
 
 SHELL   := /bin/bash
 CONFIG  := signoff/linredox.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TCLSH   ?= tclsh
 
 .PHONY: all logic gates test unit signoff pending check demo clean
@@ -41,7 +42,7 @@ test: all unit
 # ------------------------------------------------------------------------------
 
 signoff: all
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
@@ -49,7 +50,7 @@ pending:
 
 # The open items are printed whatever the verdict.
 check: test
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # ------------------------------------------------------------------------------
