@@ -6,7 +6,7 @@ SHELL   := /bin/bash
 CONFIG  := signoff/linredox.toml
 TCLSH   ?= tclsh
 
-.PHONY: all logic gates test unit signoff pending check demo clean
+.PHONY: all logic gates layout plot test unit signoff pending check demo clean
 
 all: logic gates
 
@@ -26,6 +26,24 @@ $(GATES).json: rtl/linredox_ctrl.sv flow/xspice.tcl
 
 $(GATES).spice: $(GATES).json flow/gates_to_xspice.tcl
 	$(TCLSH) flow/gates_to_xspice.tcl $< $@
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT   := build/layout/conveyor.gds
+
+layout: $(LAYOUT)
+
+# Magic prints generator failures without stopping, so its log is searched.
+$(LAYOUT): layout/conveyor.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< > build/layout/magic.log 2>&1 \
+	    || { tail -5 build/layout/magic.log; exit 1; }
+	@! grep -E "^(Error|conveyor.tcl:)|invalid command|can't read" build/layout/magic.log
+	@test -s $@
 
 # ------------------------------------------------------------------------------
 # Tests

@@ -130,31 +130,6 @@ XNf3s    cp2 ibn_conv VSS VSS     sg13_lv_nmos w=0.5u l=10u
 XPcas2   iout cp2 dp2 VDD         sg13_lv_pmos w=2u  l=0.5u
 
 * ==============================================================================
-* Wire loads
-* ==============================================================================
-
-* estimated routing capacitance until the block is drawn
-Cwire_we    we    VSS 30f
-Cwire_iout  iout  VSS 20f
-Cwire_gn    gn    VSS 15f
-Cwire_gp    gp    VSS 15f
-Cwire_mid   mid   VSS 10f
-Cwire_xn    xn    VSS 15f
-Cwire_dn2   dn2   VSS 10f
-Cwire_cn2   cn2   VSS 5f
-Cwire_xp    xp    VSS 15f
-Cwire_dp2   dp2   VSS 10f
-Cwire_cp2   cp2   VSS 5f
-Cwire_na    na    VSS 5f
-Cwire_nb    nb    VSS 5f
-Cwire_pc    pc    VSS 5f
-Cwire_pd    pd    VSS 5f
-Cwire_demt  demt  VSS 10f
-Cwire_demb  demb  VSS 10f
-Cwire_foldl foldl VSS 10f
-Cwire_foldr foldr VSS 10f
-
-* ==============================================================================
 * dem phases
 * ==============================================================================
 
