@@ -191,8 +191,8 @@ set rule(array_gap)    0.8
 set rule(segment_gap)  2.5
 set rule(rail_below)   0.7    ;# rail centre below the diffusion
 set rule(track_pitch)  0.6
-set rule(track_width)  0.24
-set rule(via_pad)      0.28
+set rule(track_width)  0.30
+set rule(via_pad)      0.30
 set rule(stub_width)   0.2
 set rule(channel_gap)  0.7
 set rule(riser_pitch)  0.8
@@ -217,6 +217,17 @@ proc pad {layer x y {size ""}} {
     if {$size eq ""} {set size $rule(via_pad)}
     set half [expr {$size / 2.0}]
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Via1 with Metal1 grown away from the gate contact (down) or from the
+# diffusion contacts (up), since a 0.3 um square is short of the Metal1 area.
+proc via1 {x y grow} {
+    pad via1 $x $y
+    if {$grow eq "down"} {
+        rect metal1 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    } else {
+        rect metal1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    }
 }
 
 proc fail {message} {
@@ -406,7 +417,7 @@ foreach plan $floorplan {
                 if {$net eq $rail_net} {
                     lappend straps [list $row $cx]
                 } else {
-                    lappend stubs [list $row $net $cx 0.14 down]
+                    lappend stubs [list $row $net $cx 0.08 down]
                 }
                 incr k
             }
@@ -674,7 +685,7 @@ foreach stub $stubs {
     set c [channel_of $stub]
     set y1 [stub_y $stub]
     set y2 $track_y($c,$net)
-    pad via1 $x $y1
+    via1 $x $y1 [expr {$side eq "down" ? "down" : "up"}]
     pad via2 $x $y2
     rect metal2 [expr {$x - $rule(stub_width) / 2.0}] [expr {min($y1, $y2)}] [expr {$x + $rule(stub_width) / 2.0}] [expr {max($y1, $y2)}]
     lappend m2_columns [list $c $x [expr {min($y1, $y2)}] [expr {max($y1, $y2)}] $net]
@@ -708,7 +719,7 @@ foreach item $rail_stubs {
         if {$free} {set placed 1; break}
     }
     if {!$placed} {fail "no room for the rail stub of $net in row $row"}
-    pad via1 $x $y1
+    via1 $x $y1 down
     pad via2 $x $y2
     rect metal2 [expr {$x - $rule(stub_width) / 2.0}] $y2 [expr {$x + $rule(stub_width) / 2.0}] $y1
     lappend m2_columns [list $row $x $y2 $y1 $net]
@@ -750,7 +761,7 @@ foreach net [lsort [array names points]] {
     if {$placed eq ""} {fail "no column for the riser of $net"}
     set x $placed
     lappend riser_columns [list $x $y1 $y2]
-    rect metal4 [expr {$x - 0.12}] $y1 [expr {$x + 0.12}] $y2
+    rect metal4 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
     foreach c $channels {
         pad via3 $x $track_y($c,$net)
         reach $c $net $x
@@ -828,6 +839,7 @@ for {set c 0} {$c <= $row_count} {incr c} {
     foreach net $tracks($c) {
         if {![info exists extent($c,$net)]} {fail "track $net in channel $c has nothing on it"}
         lassign $extent($c,$net) x1 x2
+        if {$x2 - $x1 < 0.6} {set x2 [expr {$x1 + 0.6}]}
         set y $track_y($c,$net)
         set half [expr {$rule(track_width) / 2.0}]
         rect metal3 [expr {$x1 - 0.14}] [expr {$y - $half}] [expr {$x2 + 0.14}] [expr {$y + $half}]
