@@ -11,12 +11,12 @@
 # list of finger widths.
 #   name      type  d         g         s         b         w      l     fingers
 set devices {
-    XPbias    p     ibp_conv  ibp_conv  VDD       VDD       10     2     10
-    XNbias    n     ibn_conv  ibn_conv  VSS       VSS       5      2     10
+    XPbias    p     ibp_conv  ibp_conv  VDD       VDD       10     2     5
+    XNbias    n     ibn_conv  ibn_conv  VSS       VSS       5      2     5
     XNvcp     n     vcasp     ibn_conv  VSS       VSS       1      2     2
     XPvcp     p     vcasp     vcasp     VDD       VDD       0.5    8     1
 
-    XPtail    p     tail      ibp_conv  VDD       VDD       30     2     30
+    XPtail    p     tail      ibp_conv  VDD       VDD       30     2     15
     XPinL     p     foldl     vcmd      tail      tail      80     1     8
     XPinR     p     foldr     we        tail      tail      80     1     8
     XPtopL    p     upl       ibp_conv  VDD       VDD       5      2     4
@@ -127,13 +127,12 @@ set arrays {
     f3s       {XNf3s}
     pcas2     {XPcas2}
 
-    pbias     {XPbias XPbias XPbias XPbias XPbias XPbias XPbias XPbias XPbias XPbias}
-    nbias     {XNbias XNbias XNbias XNbias XNbias XNbias XNbias XNbias XNbias XNbias}
+    pbias     {XPbias XPbias XPbias XPbias XPbias}
+    nbias     {XNbias XNbias XNbias XNbias XNbias}
     vcp_n     {XNvcp XNvcp}
     vcp_p     {XPvcp}
     tail      {XPtail XPtail XPtail XPtail XPtail XPtail XPtail XPtail XPtail XPtail
-               XPtail XPtail XPtail XPtail XPtail XPtail XPtail XPtail XPtail XPtail
-               XPtail XPtail XPtail XPtail XPtail XPtail XPtail XPtail XPtail XPtail}
+               XPtail XPtail XPtail XPtail XPtail}
     inpair    {- XPinL XPinL XPinR XPinR XPinR XPinR XPinL XPinL
                  XPinL XPinL XPinR XPinR XPinR XPinR XPinL XPinL -}
     top       {- XPtopL XPtopL XPtopR XPtopR XPtopR XPtopR XPtopL XPtopL -}
@@ -168,12 +167,12 @@ set floorplan {
     {{VSS  mirBb mirAb}}
     {{VSS  a2d_top a2o_top a3t f3s}}
     {{VSS  a2o_bot a2d_bot sinkb nbias vcp_n}}
-    {{VSS  a3_pair cas2 sw_n mn f3 inv_n pass_n inv3_n}}
-    {{VSS  sink ncas ncasr nbat}}
-    {{tail inpair} {mid pbat} {we mp} {VDD pcas pcasr sw_p pcas2 inv_p pass_p inv3_p}}
+    {{VSS  a3_pair cas2 sw_n mn f3}}
+    {{tail inpair} {mid pbat} {we mp} {VDD pcas pcasr sw_p pcas2 inv_p pass_p inv3_p pbias}}
+    {{VSS  sink ncas ncasr nbat inv_n pass_n inv3_n}}
     {{a2t  a2_da a2_oa a2_ob a2_db} {VDD a2t vcp_p}}
-    {{VDD  mir_p a3_load}}
-    {{VDD  tail top pbias}}
+    {{VDD  mir_p tail}}
+    {{VDD  a3_load top}}
 }
 
 # Ports are labelled on the first track or spine of their net.
@@ -450,6 +449,7 @@ foreach plan $floorplan {
     }
     set x [expr {$x - $rule(segment_gap)}]
     if {$x > $right_edge} {set right_edge $x}
+    set row_width($row) $x
     lappend heights $tallest
     incr row
 }
@@ -460,21 +460,16 @@ set row_count $row
 # ==============================================================================
 
 # A net met at one point only (an inner node of a stack) needs no wire.
-foreach stub $stubs {
-    lassign $stub row net
+proc count_point {net} {
+    global points
     if {![info exists points($net)]} {set points($net) 0}
     incr points($net)
 }
-foreach rail $rails {
-    lassign $rail row net
-    if {![info exists points($net)]} {set points($net) 0}
-    incr points($net)
-}
+foreach stub $stubs {count_point [lindex $stub 1]}
+foreach rail $rails {count_point [lindex $rail 1]}
 foreach {name top bottom w l} $capacitors {
-    foreach net [list $top $bottom] {
-        if {![info exists points($net)]} {set points($net) 0}
-        incr points($net)
-    }
+    count_point $top
+    count_point $bottom
 }
 set wired {}
 foreach stub $stubs {
@@ -504,11 +499,10 @@ foreach stub $stubs {
     }
 }
 
+# A rail net that is wired elsewhere too gets a stub from its rail down to
+# the channel below. The supplies reach their spines anyway, so they get one
+# only where that channel holds them already.
 set rail_stubs {}
-
-# A rail net that is wired elsewhere too gets a track in the channel below
-# its row. The supplies already reach their spines, so they get one only
-# where that channel holds them anyway.
 foreach rail $rails {
     lassign $rail row net x1 x2
     set elsewhere 0
@@ -520,35 +514,141 @@ foreach rail $rails {
     if {$net ni $from_above($row)} {lappend from_above($row) $net}
     lappend rail_stubs [list $row $net $x1 $x2]
 }
-
-# Supplies wired in a channel whose row has no such rail still need a way
-# to their rail: the riser of that net finds one.
-proc has_rail_stub {net} {
-    global rail_stubs
-    foreach one $rail_stubs {
-        if {[lindex $one 1] eq $net} {return 1}
-    }
-    return 0
-}
 foreach net {VDD VSS} {
     set needed 0
     foreach stub $stubs {
         if {[lindex $stub 1] eq $net} {set needed 1}
     }
-    if {$needed && ![has_rail_stub $net]} {
-        foreach rail $rails {
-            lassign $rail row rail_net x1 x2
-            if {$rail_net eq $net} {
-                lappend from_above($row) $net
-                lappend rail_stubs [list $row $net $x1 $x2]
-                break
-            }
-        }
+    set found 0
+    foreach one $rail_stubs {
+        if {[lindex $one 1] eq $net} {set found 1}
     }
+    if {$needed && !$found} {fail "$net is wired in channels but meets no rail of its own there"}
 }
 
-# Track order: nets from below first, then those from both sides, then
-# those from above, so that stubs from the two sides never overlap.
+# rail stub places, clear of every stub in the channel
+set rail_points {}
+foreach item $rail_stubs {
+    lassign $item row net x1 x2
+    set placed ""
+    for {set x [expr {$x1 + 0.6}]} {$x < $x2 - 0.6} {set x [expr {$x + 0.1}]} {
+        set free 1
+        foreach stub $stubs {
+            if {[channel_of $stub] == $row && abs([lindex $stub 2] - $x) < 0.6} {set free 0; break}
+        }
+        foreach other $rail_points {
+            if {[lindex $other 0] == $row && abs([lindex $other 2] - $x) < 0.6} {set free 0; break}
+        }
+        if {$free} {set placed $x; break}
+    }
+    if {$placed eq ""} {fail "no room for the rail stub of $net in row $row"}
+    lappend rail_points [list $row $net $placed]
+}
+
+# track extents, grown by every point that lands on them
+proc reach {c net x} {
+    global extent
+    if {![info exists extent($c,$net)]} {
+        set extent($c,$net) [list $x $x]
+    } else {
+        lassign $extent($c,$net) x1 x2
+        set extent($c,$net) [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
+    }
+}
+foreach stub $stubs {reach [channel_of $stub] [lindex $stub 1] [lindex $stub 2]}
+foreach item $rail_points {reach {*}$item}
+
+# ==============================================================================
+# Risers
+# ==============================================================================
+
+# A net on tracks in several channels gets one Metal4 riser through them,
+# near the middle of its points, in the first free column.
+set risers {}
+foreach net [lsort [array names points]] {
+    set channels {}
+    set xs {}
+    for {set c 0} {$c <= $row_count} {incr c} {
+        if {[info exists extent($c,$net)]} {
+            lappend channels $c
+            lappend xs {*}$extent($c,$net)
+        }
+    }
+    if {[llength $channels] < 2} {continue}
+    set c1 [lindex $channels 0]
+    set c2 [lindex $channels end]
+    set xs [lsort -real $xs]
+    set wanted [expr {round([lindex $xs [expr {[llength $xs] / 2}]] / $rule(riser_pitch)) * $rule(riser_pitch)}]
+    set placed ""
+    for {set step 0} {$step < 400} {incr step} {
+        set x [expr {$wanted + (($step % 2) ? 1 : -1) * (($step + 1) / 2) * $rule(riser_pitch)}]
+        if {$x < 0.5 || $x > $right_edge - 0.5} {continue}
+        set free 1
+        foreach other $risers {
+            lassign $other other_net cx oc1 oc2
+            if {abs($cx - $x) < 0.6 && $oc1 <= $c2 && $c1 <= $oc2} {set free 0; break}
+        }
+        if {$free} {set placed $x; break}
+    }
+    if {$placed eq ""} {fail "no column for the riser of $net"}
+    lappend risers [list $net $placed $c1 $c2 $channels]
+    foreach c $channels {reach $c $net $placed}
+}
+
+# ==============================================================================
+# Capacitor column
+# ==============================================================================
+
+set spine(VSS,left)  [list [expr {-2.0 * $rule(spine_width) - 2.0 * $rule(spine_gap)}] [expr {-$rule(spine_width) - 2.0 * $rule(spine_gap)}]]
+set spine(VDD,left)  [list [expr {-$rule(spine_width) - $rule(spine_gap)}] [expr {-$rule(spine_gap)}]]
+set spine(VDD,right) [list [expr {$right_edge + $rule(spine_gap)}] [expr {$right_edge + $rule(spine_gap) + $rule(spine_width)}]]
+set spine(VSS,right) [list [expr {$right_edge + 2.0 * $rule(spine_gap) + $rule(spine_width)}] [expr {$right_edge + 2.0 * $rule(spine_gap) + 2.0 * $rule(spine_width)}]]
+
+# Each top plate is reached from the highest track of its net through its
+# own Metal4 lane beside the column.
+set lane_x [expr {[lindex $spine(VSS,right) 1] + 1.5}]
+set lane 0
+foreach {name top bottom w l} $capacitors {
+    set found ""
+    for {set c 0} {$c <= $row_count} {incr c} {
+        if {[info exists extent($c,$top)]} {set found $c}
+    }
+    if {$found eq ""} {fail "$name: net $top has no track"}
+    set cap_channel($name) $found
+    set cap_lane($name) [expr {$lane_x + $lane * 1.0}]
+    reach $found $top [expr {$cap_lane($name) + 0.3}]
+    incr lane
+}
+set plate_x [expr {$lane_x + $lane * 1.0 + 4.0}]
+
+# ==============================================================================
+# Tracks packed
+# ==============================================================================
+
+# Nets from below take the lowest tracks, nets from both sides the middle
+# ones and nets from above the highest, so that stubs from the two sides
+# never overlap. Within the lower and upper groups nets that do not overlap
+# share a track.
+proc pack {c nets} {
+    global extent
+    set spans {}
+    foreach net $nets {
+        lassign $extent($c,$net) x1 x2
+        if {$x2 - $x1 < 0.6} {set x2 [expr {$x1 + 0.6}]}
+        lappend spans [list $net $x1 $x2]
+    }
+    set ends {}
+    set result {}
+    foreach span [lsort -real -index 1 $spans] {
+        lassign $span net x1 x2
+        set k 0
+        while {$k < [llength $ends] && [lindex $ends $k] > $x1 - 1.0} {incr k}
+        if {$k == [llength $ends]} {lappend ends $x2} else {lset ends $k $x2}
+        lappend result [list $net $k]
+    }
+    return [list [llength $ends] $result]
+}
+
 for {set c 0} {$c <= $row_count} {incr c} {
     set lower {}
     set shared {}
@@ -559,17 +659,16 @@ for {set c 0} {$c <= $row_count} {incr c} {
     foreach net $from_above($c) {
         if {$net ni $shared} {lappend upper $net}
     }
-    set tracks($c) [concat [lsort $lower] [lsort $shared] [lsort $upper]]
-}
-
-# Cap nets need a track to reach the capacitor column.
-foreach {name top bottom w l} $capacitors {
-    set found ""
-    for {set c 0} {$c <= $row_count} {incr c} {
-        if {$top in $tracks($c)} {set found $c}
-    }
-    if {$found eq ""} {fail "$name: net $top has no track"}
-    set cap_channel($name) $found
+    lassign [pack $c [lsort $lower]] lower_count lower_tracks
+    set shared_tracks {}
+    set k 0
+    foreach net [lsort $shared] {lappend shared_tracks [list $net $k]; incr k}
+    lassign [pack $c [lsort $upper]] upper_count upper_tracks
+    set tracks($c) {}
+    foreach item $lower_tracks {lappend tracks($c) [lindex $item 0] [lindex $item 1]}
+    foreach item $shared_tracks {lappend tracks($c) [lindex $item 0] [expr {$lower_count + [lindex $item 1]}]}
+    foreach item $upper_tracks {lappend tracks($c) [lindex $item 0] [expr {$lower_count + $k + [lindex $item 1]}]}
+    set track_count($c) [expr {$lower_count + $k + $upper_count}]
 }
 
 # ==============================================================================
@@ -578,21 +677,21 @@ foreach {name top bottom w l} $capacitors {
 
 set y 0.0
 for {set c 0} {$c <= $row_count} {incr c} {
-    set count [llength $tracks($c)]
     set channel_bottom($c) [expr {$y + $rule(channel_gap)}]
-    set k 0
-    foreach net $tracks($c) {
+    foreach {net k} $tracks($c) {
         set track_y($c,$net) [expr {$channel_bottom($c) + $k * $rule(track_pitch)}]
-        incr k
     }
-    set y [expr {$channel_bottom($c) + max(0, $count - 1) * $rule(track_pitch) + $rule(channel_gap)}]
+    set y [expr {$channel_bottom($c) + max(0, $track_count($c) - 1) * $rule(track_pitch) + $rule(channel_gap)}]
     if {$c == $row_count} {break}
-    # row c: well bottom, rail, base
     set rail_y($c) [expr {$y + 0.6}]
     set base($c) [expr {$rail_y($c) + $rule(rail_below)}]
     set y [expr {$base($c) + [lindex $heights $c] + $rule(gate_y) + 0.4}]
 }
 set top_edge [expr {$y + 0.5}]
+for {set c 0} {$c <= $row_count} {incr c} {
+    set width [expr {$c < $row_count ? [format %6.1f $row_width($c)] : "   top"}]
+    puts [format "row %2d  %s um wide, %2d tracks below for %2d nets" $c $width $track_count($c) [expr {[llength $tracks($c)] / 2}]]
+}
 
 proc stub_y {stub} {
     global base
@@ -629,11 +728,6 @@ foreach item $bars {
 }
 
 # rails, taps and wells
-set spine(VSS,left)  [list [expr {-2.0 * $rule(spine_width) - 2.0 * $rule(spine_gap)}] [expr {-$rule(spine_width) - 2.0 * $rule(spine_gap)}]]
-set spine(VDD,left)  [list [expr {-$rule(spine_width) - $rule(spine_gap)}] [expr {-$rule(spine_gap)}]]
-set spine(VDD,right) [list [expr {$right_edge + $rule(spine_gap)}] [expr {$right_edge + $rule(spine_gap) + $rule(spine_width)}]]
-set spine(VSS,right) [list [expr {$right_edge + 2.0 * $rule(spine_gap) + $rule(spine_width)}] [expr {$right_edge + 2.0 * $rule(spine_gap) + 2.0 * $rule(spine_width)}]]
-
 foreach rail $rails {
     lassign $rail row net x1 x2 type first last
     set y $rail_y($row)
@@ -665,19 +759,8 @@ foreach net {VDD VSS} {
 }
 
 # ==============================================================================
-# Stubs and tracks
+# Stubs, risers and tracks drawn
 # ==============================================================================
-
-# track extents, grown by every point that lands on them
-proc reach {c net x} {
-    global extent
-    if {![info exists extent($c,$net)]} {
-        set extent($c,$net) [list $x $x]
-    } else {
-        lassign $extent($c,$net) x1 x2
-        set extent($c,$net) [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
-    }
-}
 
 set m2_columns {}
 foreach stub $stubs {
@@ -688,113 +771,68 @@ foreach stub $stubs {
     via1 $x $y1 [expr {$side eq "down" ? "down" : "up"}]
     pad via2 $x $y2
     rect metal2 [expr {$x - $rule(stub_width) / 2.0}] [expr {min($y1, $y2)}] [expr {$x + $rule(stub_width) / 2.0}] [expr {max($y1, $y2)}]
-    lappend m2_columns [list $c $x [expr {min($y1, $y2)}] [expr {max($y1, $y2)}] $net]
-    reach $c $net $x
+    lappend m2_columns [list $x [expr {min($y1, $y2)}] [expr {max($y1, $y2)}] $net]
+}
+foreach item $rail_points {
+    lassign $item row net x
+    set y1 $rail_y($row)
+    set y2 $track_y($row,$net)
+    via1 $x $y1 down
+    pad via2 $x $y2
+    rect metal2 [expr {$x - $rule(stub_width) / 2.0}] $y2 [expr {$x + $rule(stub_width) / 2.0}] $y1
+    lappend m2_columns [list $x $y2 $y1 $net]
 }
 
-# stubs from the two sides of a channel must not meet
-foreach one $m2_columns {
-    foreach other $m2_columns {
-        lassign $one c1 xa ya1 ya2 net1
-        lassign $other c2 xb yb1 yb2 net2
-        if {$net1 eq $net2 || abs($xa - $xb) >= 0.5} {continue}
-        if {$ya1 < $yb2 + 0.5 && $yb1 < $ya2 + 0.5} {
+# stubs of two nets must not meet
+set sorted [lsort -real -index 0 $m2_columns]
+set count [llength $sorted]
+for {set i 0} {$i < $count} {incr i} {
+    lassign [lindex $sorted $i] xa ya1 ya2 net1
+    for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+        lassign [lindex $sorted $j] xb yb1 yb2 net2
+        if {$xb - $xa >= 0.5} {break}
+        if {$net1 ne $net2 && $ya1 < $yb2 + 0.5 && $yb1 < $ya2 + 0.5} {
             fail "stubs of $net1 and $net2 meet at x = $xa"
         }
     }
 }
 
-# rail stubs, where no other stub runs
-foreach item $rail_stubs {
-    lassign $item row net x1 x2
-    set y1 $rail_y($row)
-    set y2 $track_y($row,$net)
-    set placed 0
-    for {set x [expr {$x1 + 0.6}]} {$x < $x2 - 0.6} {set x [expr {$x + 0.1}]} {
-        set free 1
-        foreach column $m2_columns {
-            lassign $column c cx cy1 cy2
-            if {abs($cx - $x) < 0.55 && $cy1 < $y1 + 0.5 && $y2 < $cy2 + 0.5} {set free 0; break}
-        }
-        if {$free} {set placed 1; break}
-    }
-    if {!$placed} {fail "no room for the rail stub of $net in row $row"}
-    via1 $x $y1 down
-    pad via2 $x $y2
-    rect metal2 [expr {$x - $rule(stub_width) / 2.0}] $y2 [expr {$x + $rule(stub_width) / 2.0}] $y1
-    lappend m2_columns [list $row $x $y2 $y1 $net]
-    reach $row $net $x
+foreach item $risers {
+    lassign $item net x c1 c2 channels
+    rect metal4 [expr {$x - 0.15}] $track_y($c1,$net) [expr {$x + 0.15}] $track_y($c2,$net)
+    foreach c $channels {pad via3 $x $track_y($c,$net)}
 }
 
-# ==============================================================================
-# Risers
-# ==============================================================================
-
-# A net on tracks in several channels gets one Metal4 riser through them,
-# near the middle of its points, in the first free column.
-set riser_columns {}
-foreach net [lsort [array names points]] {
-    set channels {}
-    set xs {}
-    for {set c 0} {$c <= $row_count} {incr c} {
-        if {[info exists extent($c,$net)]} {
-            lappend channels $c
-            lappend xs {*}$extent($c,$net)
-        }
-    }
-    if {[llength $channels] < 2} {continue}
-    set y1 $track_y([lindex $channels 0],$net)
-    set y2 $track_y([lindex $channels end],$net)
-    set xs [lsort -real $xs]
-    set wanted [expr {round([lindex $xs [expr {[llength $xs] / 2}]] / $rule(riser_pitch)) * $rule(riser_pitch)}]
-    set placed ""
-    for {set step 0} {$step < 400} {incr step} {
-        set x [expr {$wanted + (($step % 2) ? 1 : -1) * (($step + 1) / 2) * $rule(riser_pitch)}]
-        if {$x < 0.5 || $x > $right_edge - 0.5} {continue}
-        set free 1
-        foreach column $riser_columns {
-            lassign $column cx cy1 cy2
-            if {abs($cx - $x) < 0.5 && $cy1 < $y2 + 0.6 && $y1 < $cy2 + 0.6} {set free 0; break}
-        }
-        if {$free} {set placed $x; break}
-    }
-    if {$placed eq ""} {fail "no column for the riser of $net"}
-    set x $placed
-    lappend riser_columns [list $x $y1 $y2]
-    rect metal4 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
-    foreach c $channels {
-        pad via3 $x $track_y($c,$net)
-        reach $c $net $x
+for {set c 0} {$c <= $row_count} {incr c} {
+    foreach {net k} $tracks($c) {
+        lassign $extent($c,$net) x1 x2
+        if {$x2 - $x1 < 0.6} {set x2 [expr {$x1 + 0.6}]}
+        set y $track_y($c,$net)
+        set half [expr {$rule(track_width) / 2.0}]
+        rect metal3 [expr {$x1 - 0.15}] [expr {$y - $half}] [expr {$x2 + 0.15}] [expr {$y + $half}]
     }
 }
 
 # ==============================================================================
-# Capacitors
+# Capacitors drawn
 # ==============================================================================
 
-set lane_x [expr {[lindex $spine(VSS,right) 1] + 1.5}]
-set plate_x [expr {$lane_x + [llength $capacitors] / 5 * 1.0 + 5.0}]
-set cap_y 1.0
+# Capacitors are stacked up the column in the order of their tracks, each
+# centred on its track where the one below leaves room.
 set order {}
 foreach {name top bottom w l} $capacitors {
     lappend order [list $name $top $bottom $w $l $track_y($cap_channel($name),$top)]
 }
-set order [lsort -real -index 5 $order]
-set lane 0
 set widest 0.0
 foreach item $order {
-    lassign $item name top bottom w l ty
-    if {$w > $widest} {set widest $w}
+    if {[lindex $item 3] > $widest} {set widest [lindex $item 3]}
 }
 set bus_x [expr {$plate_x + $widest + 1.6}]
-foreach item $order {
+set cap_y 1.0
+foreach item [lsort -real -index 5 $order] {
     lassign $item name top bottom w l ty
-    set c $cap_channel($name)
-    set x [expr {$lane_x + $lane * 1.0}]
-
-    # capacitor centred on its track where the column allows
-    set y_low [expr {max($cap_y, $ty - $l / 2.0)}]
-    set cy [expr {$y_low + $l / 2.0}]
+    set x $cap_lane($name)
+    set cy [expr {max($cap_y, $ty - $l / 2.0) + $l / 2.0}]
     set cx [expr {$plate_x + $w / 2.0}]
     set cell [magic::gencell_makecell sg13g2::cap_cmim w $w l $l doports 1]
     load conveyor
@@ -803,9 +841,8 @@ foreach item $order {
     getcell $cell
     identify $name
 
-    # top plate: Metal3 track, lane on Metal4, Metal5 island, TopMetal1 strip
+    # top plate: lane on Metal4, Metal5 island, TopMetal1 strip
     set py [expr {min(max($ty, $cy - $l / 2.0 + 1.2), $cy + $l / 2.0 - 1.2)}]
-    reach $c $top [expr {$x + 0.3}]
     pad via3 $x $ty
     rect metal4 [expr {$x - 0.15}] [expr {min($ty, $py)}] [expr {$x + 0.15}] [expr {max($ty, $py)}]
     pad via4 $x $py 0.4
@@ -815,16 +852,12 @@ foreach item $order {
 
     # bottom plate: Metal5 tab to the bus
     rect metal5 [expr {$cx + $w / 2.0}] [expr {$cy - $l / 2.0 - 0.6}] [expr {$bus_x + 2.0}] [expr {$cy + $l / 2.0 + 0.6}]
-
     set cap_y [expr {$cy + $l / 2.0 + 2.0}]
-    set cap_top $cap_y
-    incr lane
 }
 
 # bus down to the VSS spine on Metal3, inside the first row
 set strap_y [expr {$base(0) + 0.5 * [lindex $heights 0]}]
-set bus_top [expr {max($cap_top, $top_edge)}]
-rect metal5 $bus_x 0.5 [expr {$bus_x + 2.0}] [expr {$cap_top - 2.0}]
+rect metal5 $bus_x 0.5 [expr {$bus_x + 2.0}] [expr {$cap_y - 2.0}]
 rect metal4 $bus_x 0.5 [expr {$bus_x + 2.0}] [expr {$strap_y + 1.0}]
 rect via4 [expr {$bus_x + 0.2}] 0.7 [expr {$bus_x + 1.8}] [expr {$strap_y + 0.8}]
 rect via3 [expr {$bus_x + 0.2}] [expr {$strap_y - 0.3}] [expr {$bus_x + 1.8}] [expr {$strap_y + 0.3}]
@@ -832,24 +865,10 @@ rect metal3 [lindex $spine(VSS,right) 0] [expr {$strap_y - 0.5}] [expr {$bus_x +
 rect via2 [expr {[lindex $spine(VSS,right) 0] + 0.2}] [expr {$strap_y - 0.3}] [expr {[lindex $spine(VSS,right) 1] - 0.2}] [expr {$strap_y + 0.3}]
 
 # ==============================================================================
-# Tracks drawn
-# ==============================================================================
-
-for {set c 0} {$c <= $row_count} {incr c} {
-    foreach net $tracks($c) {
-        if {![info exists extent($c,$net)]} {fail "track $net in channel $c has nothing on it"}
-        lassign $extent($c,$net) x1 x2
-        if {$x2 - $x1 < 0.6} {set x2 [expr {$x1 + 0.6}]}
-        set y $track_y($c,$net)
-        set half [expr {$rule(track_width) / 2.0}]
-        rect metal3 [expr {$x1 - 0.14}] [expr {$y - $half}] [expr {$x2 + 0.14}] [expr {$y + $half}]
-    }
-}
-
-# ==============================================================================
 # Ports
 # ==============================================================================
 
+# A label goes on a stretch of its track that carries no via.
 proc port_label {net layer x1 y1 x2 y2} {
     box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
     label $net c $layer
@@ -866,7 +885,9 @@ foreach net $ports {
         if {[info exists extent($c,$net)]} {
             lassign $extent($c,$net) x1 x2
             set y $track_y($c,$net)
-            port_label $net metal3 $x1 [expr {$y - 0.1}] [expr {$x1 + 0.1}] [expr {$y + 0.1}]
+            set x [expr {$x1 - 0.15}]
+            rect metal3 [expr {$x - 0.6}] [expr {$y - 0.15}] $x [expr {$y + 0.15}]
+            port_label $net metal3 [expr {$x - 0.5}] [expr {$y - 0.1}] [expr {$x - 0.3}] [expr {$y + 0.1}]
             set done 1
         }
     }
