@@ -817,22 +817,34 @@ for {set c 0} {$c <= $row_count} {incr c} {
 # Capacitors drawn
 # ==============================================================================
 
-# Capacitors are stacked up the column in the order of their tracks, each
-# centred on its track where the one below leaves room.
+# Capacitors are stacked in the column in the order of their tracks, each
+# centred on its track where its neighbours and the block's edges leave room.
 set order {}
 foreach {name top bottom w l} $capacitors {
     lappend order [list $name $top $bottom $w $l $track_y($cap_channel($name),$top)]
 }
+set order [lsort -real -index 5 $order]
 set widest 0.0
+set below 1.0
 foreach item $order {
-    if {[lindex $item 3] > $widest} {set widest [lindex $item 3]}
+    lassign $item name top bottom w l ty
+    if {$w > $widest} {set widest $w}
+    set centre($name) [expr {max($below, $ty - $l / 2.0) + $l / 2.0}]
+    set below [expr {$centre($name) + $l / 2.0 + 2.0}]
 }
+set above [expr {$top_edge - 1.0}]
+foreach item [lreverse $order] {
+    lassign $item name top bottom w l ty
+    set centre($name) [expr {min($centre($name), $above - $l / 2.0)}]
+    set above [expr {$centre($name) - $l / 2.0 - 2.0}]
+}
+if {$above < -1.0} {fail "the capacitors do not fit beside the rows"}
 set bus_x [expr {$plate_x + $widest + 1.6}]
 set cap_y 1.0
-foreach item [lsort -real -index 5 $order] {
+foreach item $order {
     lassign $item name top bottom w l ty
     set x $cap_lane($name)
-    set cy [expr {max($cap_y, $ty - $l / 2.0) + $l / 2.0}]
+    set cy $centre($name)
     set cx [expr {$plate_x + $w / 2.0}]
     set cell [magic::gencell_makecell sg13g2::cap_cmim w $w l $l doports 1]
     load conveyor
@@ -857,7 +869,7 @@ foreach item [lsort -real -index 5 $order] {
 
 # bus down to the VSS spine on Metal3, inside the first row
 set strap_y [expr {$base(0) + 0.5 * [lindex $heights 0]}]
-rect metal5 $bus_x 0.5 [expr {$bus_x + 2.0}] [expr {$cap_y - 2.0}]
+rect metal5 $bus_x 0.5 [expr {$bus_x + 2.0}] [expr {$cap_y - 1.4}]
 rect metal4 $bus_x 0.5 [expr {$bus_x + 2.0}] [expr {$strap_y + 1.0}]
 rect via4 [expr {$bus_x + 0.2}] 0.7 [expr {$bus_x + 1.8}] [expr {$strap_y + 0.8}]
 rect via3 [expr {$bus_x + 0.2}] [expr {$strap_y - 0.3}] [expr {$bus_x + 1.8}] [expr {$strap_y + 0.3}]
