@@ -45,6 +45,13 @@ $(LAYOUT): layout/conveyor.tcl
 	@! grep -E "^(Error|conveyor.tcl:)|invalid command|can't read" build/layout/magic.log
 	@test -s $@
 
+PYTHON_EXE ?= python3
+
+plot: doc/conveyor_layout.png
+
+doc/conveyor_layout.png: $(LAYOUT) layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $(LAYOUT) $@
+
 # ------------------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------------------
