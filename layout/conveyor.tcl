@@ -165,14 +165,14 @@ set arrays {
 set floorplan {
     {{VSS  mirAa mirBa}}
     {{VSS  mirBb mirAb}}
-    {{VSS  a2d_top a2o_top a3t f3s}}
+    {{VSS  a2d_top a2o_top}}
     {{VSS  a2o_bot a2d_bot sinkb nbias vcp_n}}
-    {{VSS  a3_pair cas2 sw_n mn f3}}
-    {{tail inpair} {mid pbat} {we mp} {VDD pcas pcasr sw_p pcas2 inv_p pass_p inv3_p pbias}}
-    {{VSS  sink ncas ncasr nbat inv_n pass_n inv3_n}}
     {{a2t  a2_da a2_oa a2_ob a2_db} {VDD a2t vcp_p}}
-    {{VDD  mir_p tail}}
+    {{VSS  cas2 sw_n mn sink ncas ncasr nbat inv_n pass_n inv3_n}}
+    {{tail inpair} {mid pbat} {we mp} {VDD pcas pcasr sw_p pcas2 inv_p pass_p inv3_p pbias}}
+    {{VSS  a3_pair a3t f3s f3}}
     {{VDD  a3_load top}}
+    {{VDD  mir_p tail}}
 }
 
 # Ports are labelled on the first track or spine of their net.
