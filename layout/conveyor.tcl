@@ -248,6 +248,16 @@ foreach {name type drain gate source body w l fingers} $devices {
     set sum 0.0
     foreach width $widths {set sum [expr {$sum + $width}]}
     if {abs($sum - $w) > 1e-6} {fail "$name: fingers add up to $sum, not $w"}
+
+    # Edges lie at half the width or length from the cell centre, so both
+    # must be whole multiples of 10 nm to stay on the 5 nm grid. The contact
+    # and via geometry below also assumes fingers of 0.3 um or more.
+    foreach size [concat $widths $l] {
+        if {abs($size * 100 - round($size * 100)) > 1e-6} {fail "$name: $size um is no multiple of 10 nm"}
+    }
+    foreach width $widths {
+        if {$width < 0.3 - 1e-6} {fail "$name: fingers of $width um are under 0.3 um"}
+    }
     set device($name) [dict create type $type d $drain g $gate s $source b $body w $w l $l widths $widths]
     set used($name) 0
 }
@@ -630,11 +640,12 @@ set plate_x [expr {$lane_x + $lane * 1.0 + 4.0}]
 # never overlap. Within the lower and upper groups nets that do not overlap
 # share a track.
 proc pack {c nets} {
-    global extent
+    global extent label_channel
     set spans {}
     foreach net $nets {
         lassign $extent($c,$net) x1 x2
         if {$x2 - $x1 < 0.6} {set x2 [expr {$x1 + 0.6}]}
+        if {[info exists label_channel($net)] && $label_channel($net) == $c} {set x1 [expr {$x1 - 0.8}]}
         lappend spans [list $net $x1 $x2]
     }
     set ends {}
@@ -647,6 +658,15 @@ proc pack {c nets} {
         lappend result [list $net $k]
     }
     return [list [llength $ends] $result]
+}
+
+# Each port but the supplies is labelled on a stretch added at the left end
+# of its lowest track, where no via sits.
+foreach net $ports {
+    for {set c 0} {$c <= $row_count} {incr c} {
+        if {[info exists extent($c,$net)]} {set label_channel($net) $c; break}
+    }
+    if {$net ni {VDD VSS} && ![info exists label_channel($net)]} {fail "port $net has no track"}
 }
 
 for {set c 0} {$c <= $row_count} {incr c} {
@@ -880,7 +900,6 @@ rect via2 [expr {[lindex $spine(VSS,right) 0] + 0.2}] [expr {$strap_y - 0.3}] [e
 # Ports
 # ==============================================================================
 
-# A label goes on a stretch of its track that carries no via.
 proc port_label {net layer x1 y1 x2 y2} {
     box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
     label $net c $layer
@@ -892,27 +911,19 @@ foreach net $ports {
         port_label $net metal2 $x1 1.0 $x2 2.0
         continue
     }
-    set done 0
-    for {set c 0} {$c <= $row_count && !$done} {incr c} {
-        if {[info exists extent($c,$net)]} {
-            lassign $extent($c,$net) x1 x2
-            set y $track_y($c,$net)
-            set x [expr {$x1 - 0.15}]
-            rect metal3 [expr {$x - 0.6}] [expr {$y - 0.15}] $x [expr {$y + 0.15}]
-            port_label $net metal3 [expr {$x - 0.5}] [expr {$y - 0.1}] [expr {$x - 0.3}] [expr {$y + 0.1}]
-            set done 1
-        }
-    }
-    if {!$done} {fail "port $net has no track"}
+    set c $label_channel($net)
+    set x [expr {[lindex $extent($c,$net) 0] - 0.15}]
+    set y $track_y($c,$net)
+    rect metal3 [expr {$x - 0.8}] [expr {$y - 0.15}] $x [expr {$y + 0.15}]
+    port_label $net metal3 [expr {$x - 0.7}] [expr {$y - 0.1}] [expr {$x - 0.5}] [expr {$y + 0.1}]
 }
 
 # ==============================================================================
 # Output
 # ==============================================================================
 
-set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
-file mkdir $out
+file mkdir build/layout
 select top cell
 puts "conveyor: [box values]"
-gds write $out/conveyor.gds
+gds write build/layout/conveyor.gds
 quit -noprompt
