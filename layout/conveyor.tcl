@@ -168,8 +168,8 @@ set floorplan {
     {{VSS  a2d_top a2o_top}}
     {{VSS  a2o_bot a2d_bot sinkb nbias vcp_n}}
     {{a2t  a2_da a2_oa a2_ob a2_db} {VDD a2t vcp_p}}
-    {{VSS  cas2 sw_n mn sink ncas ncasr nbat inv_n pass_n inv3_n}}
-    {{tail inpair} {mid pbat} {we mp} {VDD pcas pcasr sw_p pcas2 inv_p pass_p inv3_p pbias}}
+    {{VSS  sw_n inv_n pass_n inv3_n mn cas2 sink ncas ncasr nbat}}
+    {{VDD sw_p inv_p pass_p inv3_p pbias pcas2 pcas pcasr} {tail inpair} {mid pbat} {we mp}}
     {{VSS  a3_pair a3t f3s f3}}
     {{VDD  a3_load top}}
     {{VDD  mir_p tail}}
@@ -177,6 +177,11 @@ set floorplan {
 
 # Ports are labelled on the first track or spine of their net.
 set ports {VDD VSS we vcmd iout dem ibp_conv ibn_conv}
+
+# The DEM phases swing the full supply. A femtofarad more from demt than
+# from demb onto a mirror drain moves the copy by tens of picoamperes, so
+# these nets keep a free track or riser column from every other signal.
+set noisy {dem dem1 dem2 demt demb}
 
 # ==============================================================================
 # Drawing rules
@@ -596,7 +601,19 @@ foreach net [lsort [array names points]] {
         set free 1
         foreach other $risers {
             lassign $other other_net cx oc1 oc2
-            if {abs($cx - $x) < 0.6 && $oc1 <= $c2 && $c1 <= $oc2} {set free 0; break}
+            set apart 0.6
+            if {($net in $noisy) != ($other_net in $noisy) && "VDD" ni [list $net $other_net] && "VSS" ni [list $net $other_net]} {
+                set apart 1.8
+            }
+            if {abs($cx - $x) < $apart && $oc1 <= $c2 && $c1 <= $oc2} {set free 0; break}
+        }
+
+        # nor may it run over a stub of the other kind
+        foreach stub $stubs {
+            set stub_net [lindex $stub 1]
+            if {($net in $noisy) == ($stub_net in $noisy) || $stub_net in {VDD VSS} || $net in {VDD VSS}} {continue}
+            set c [channel_of $stub]
+            if {abs([lindex $stub 2] - $x) < 0.8 && $c1 <= $c && $c <= $c2 + 1} {set free 0; break}
         }
         if {$free} {set placed $x; break}
     }
@@ -689,6 +706,31 @@ for {set c 0} {$c <= $row_count} {incr c} {
     foreach item $shared_tracks {lappend tracks($c) [lindex $item 0] [expr {$lower_count + [lindex $item 1]}]}
     foreach item $upper_tracks {lappend tracks($c) [lindex $item 0] [expr {$lower_count + $k + [lindex $item 1]}]}
     set track_count($c) [expr {$lower_count + $k + $upper_count}]
+
+    # a free track between a DEM phase and any other signal that runs beside it
+    set k 0
+    while {$k < $track_count($c) - 1} {
+        set split 0
+        foreach {net one} $tracks($c) {
+            if {$one != $k} {continue}
+            foreach {other two} $tracks($c) {
+                if {$two != $k + 1 || ($net in $noisy) == ($other in $noisy)} {continue}
+                if {$net in {VDD VSS} || $other in {VDD VSS}} {continue}
+                lassign $extent($c,$net) a1 a2
+                lassign $extent($c,$other) b1 b2
+                if {$a1 < $b2 + 1.0 && $b1 < $a2 + 1.0} {set split 1}
+            }
+        }
+        if {$split} {
+            set moved {}
+            foreach {net one} $tracks($c) {
+                lappend moved $net [expr {$one > $k ? $one + 1 : $one}]
+            }
+            set tracks($c) $moved
+            incr track_count($c)
+        }
+        incr k
+    }
 }
 
 # ==============================================================================
