@@ -391,6 +391,17 @@ proc add_cell {row type w l nf name x} {
     lappend cells [list $row $cell $name $x $dy]
 }
 
+# A dummy is one finger beside its array, covered in Metal1 from its gate
+# contact down to the rail, so that gate, source and drain sit on the rail.
+proc add_dummy {row type w l name x} {
+    global covers rule
+    set pitch [expr {$l + $rule(pitch_extra)}]
+    set dx [expr {$x + 0.15 + $pitch / 2.0}]
+    add_cell $row $type $w $l 1 $name $dx
+    lappend covers [list $row [expr {$dx - $pitch / 2.0 - 0.13}] [expr {$dx + $pitch / 2.0 + 0.13}] [expr {$w + $rule(gate_y) + 0.08}]]
+    return [expr {$x + $pitch + 0.3 + $rule(array_gap)}]
+}
+
 set row 0
 set right_edge 0.0
 foreach plan $floorplan {
@@ -414,15 +425,8 @@ foreach plan $floorplan {
             if {$w > $tallest} {set tallest $w}
             lassign [dict get $a dummies] dummy_left dummy_right
 
-            # left dummy
-            if {$dummy_left} {
-                set dx [expr {$x + 0.15 + $pitch / 2.0}]
-                add_cell $row $type $w $l 1 "${array}_dummy0" $dx
-                lappend covers [list $row [expr {$dx - $pitch / 2.0 - 0.13}] [expr {$dx + $pitch / 2.0 + 0.13}] [expr {$gate_dy + 0.08}]]
-                set x [expr {$x + $pitch + 0.3 + $rule(array_gap)}]
-            }
+            if {$dummy_left} {set x [add_dummy $row $type $w $l "${array}_dummy0" $x]}
 
-            # array
             set left [expr {$x + 0.15}]
             add_cell $row $type $w $l $nf $array [expr {$left + $nf * $pitch / 2.0}]
             set k 0
@@ -448,13 +452,7 @@ foreach plan $floorplan {
             }
             set x [expr {$x + $nf * $pitch + 0.3 + $rule(array_gap)}]
 
-            # right dummy
-            if {$dummy_right} {
-                set dx [expr {$x + 0.15 + $pitch / 2.0}]
-                add_cell $row $type $w $l 1 "${array}_dummy1" $dx
-                lappend covers [list $row [expr {$dx - $pitch / 2.0 - 0.13}] [expr {$dx + $pitch / 2.0 + 0.13}] [expr {$gate_dy + 0.08}]]
-                set x [expr {$x + $pitch + 0.3 + $rule(array_gap)}]
-            }
+            if {$dummy_right} {set x [add_dummy $row $type $w $l "${array}_dummy1" $x]}
         }
         set segment_x2 [expr {$x - $rule(array_gap)}]
         lappend rails [list $row $rail_net $segment_x1 $segment_x2 $type \
