@@ -101,10 +101,10 @@ set capacitors {
 # to right by device. A finger of a device with several is taken in turn, and
 # a dash is a dummy drawn apart at the array end and shorted to its rail.
 set arrays {
-    mirAa     {- XNmirA1 XNmirA2 XNmirA3}
-    mirBa     {XNmirB3 XNmirB2 XNmirB1 -}
-    mirBb     {- XNmirB1 XNmirB2 XNmirB3}
-    mirAb     {XNmirA3 XNmirA2 XNmirA1 -}
+    mirAa     {- XNmirA3 XNmirA2 XNmirA1}
+    mirBa     {XNmirB1 XNmirB2 XNmirB3 -}
+    mirBb     {- XNmirB3 XNmirB2 XNmirB1}
+    mirAb     {XNmirA1 XNmirA2 XNmirA3 -}
     sw_n      {XSna1 XSna2 XSnb2 XSnb1}
 
     a2d_top   {- XNa2d1 XNa2d2}
@@ -163,16 +163,16 @@ set arrays {
 # Rows from the bottom up. Each segment is a rail net and its arrays, and a
 # PMOS segment gets its own n-well tied to that rail.
 set floorplan {
-    {{VSS  mirAa mirBa}}
-    {{VSS  mirBb mirAb}}
     {{VSS  a2d_top a2o_top}}
     {{VSS  a2o_bot a2d_bot sinkb nbias vcp_n}}
     {{a2t  a2_da a2_oa a2_ob a2_db} {VDD a2t vcp_p}}
+    {{VSS  mirAa mirBa}}
+    {{VSS  mirBb mirAb}}
     {{VSS  sw_n inv_n pass_n inv3_n mn cas2 sink ncas ncasr nbat}}
     {{VDD sw_p inv_p pass_p inv3_p pbias pcas2 pcas pcasr} {tail inpair} {mid pbat} {we mp}}
     {{VSS  a3_pair a3t f3s f3}}
-    {{VDD  a3_load top}}
     {{VDD  mir_p tail}}
+    {{VDD  a3_load top}}
 }
 
 # Ports are labelled on the first track or spine of their net.
@@ -624,6 +624,7 @@ foreach net [lsort [array names points]] {
 # Capacitor column
 # ==============================================================================
 
+# supply spines at both ends of the rows, VSS outside
 set spine(VSS,left)  [list [expr {-2.0 * $rule(spine_width) - 2.0 * $rule(spine_gap)}] [expr {-$rule(spine_width) - 2.0 * $rule(spine_gap)}]]
 set spine(VDD,left)  [list [expr {-$rule(spine_width) - $rule(spine_gap)}] [expr {-$rule(spine_gap)}]]
 set spine(VDD,right) [list [expr {$right_edge + $rule(spine_gap)}] [expr {$right_edge + $rule(spine_gap) + $rule(spine_width)}]]
@@ -675,6 +676,40 @@ proc pack {c nets} {
     return [list [llength $ends] $result]
 }
 
+# Nets met from both sides each get a track of their own. Where a stub from
+# below and one from above share a column, the net from below goes lower.
+proc order_shared {c nets} {
+    global stubs
+    foreach net $nets {set before($net) {}}
+    foreach low $stubs {
+        lassign $low row low_net low_x dy side
+        if {$side ne "up" || [channel_of $low] != $c || $low_net ni $nets} {continue}
+        foreach high $stubs {
+            lassign $high row high_net high_x dy side
+            if {$side ne "down" || [channel_of $high] != $c || $high_net ni $nets} {continue}
+            if {$high_net ne $low_net && abs($high_x - $low_x) < 0.5 && $low_net ni $before($high_net)} {
+                lappend before($high_net) $low_net
+            }
+        }
+    }
+    set result {}
+    set left $nets
+    while {[llength $left]} {
+        set next ""
+        foreach net $left {
+            set ready 1
+            foreach other $before($net) {
+                if {$other ni $result} {set ready 0}
+            }
+            if {$ready} {set next $net; break}
+        }
+        if {$next eq ""} {fail "stubs in channel $c cross each other: $left"}
+        lappend result $next
+        set left [lsearch -all -inline -not -exact $left $next]
+    }
+    return $result
+}
+
 # Each port but the supplies is labelled on a stretch added at the left end
 # of its lowest track, where no via sits.
 foreach net $ports {
@@ -697,7 +732,7 @@ for {set c 0} {$c <= $row_count} {incr c} {
     lassign [pack $c [lsort $lower]] lower_count lower_tracks
     set shared_tracks {}
     set k 0
-    foreach net [lsort $shared] {lappend shared_tracks [list $net $k]; incr k}
+    foreach net [order_shared $c [lsort $shared]] {lappend shared_tracks [list $net $k]; incr k}
     lassign [pack $c [lsort $upper]] upper_count upper_tracks
     set tracks($c) {}
     foreach item $lower_tracks {lappend tracks($c) [lindex $item 0] [lindex $item 1]}
