@@ -179,9 +179,23 @@ set floorplan {
 set ports {VDD VSS we vcmd iout dem ibp_conv ibn_conv}
 
 # The DEM phases swing the full supply. A femtofarad more from demt than
-# from demb onto a mirror drain moves the copy by tens of picoamperes, so
-# these nets keep a free track or riser column from every other signal.
-set noisy {dem dem1 dem2 demt demb}
+# from demb onto a mirror drain moves the copy by tens of picoamperes, and
+# so do a few femtofarads from a mirror drain to any node but its own
+# switches. These nets keep a free track or riser column from the others.
+set noisy  {dem dem1 dem2 demt demb}
+set drains {{na nb xn dn2} {pc pd xp dp2}}
+
+proc kept_apart {one other} {
+    global noisy drains
+    if {$one in {VDD VSS} || $other in {VDD VSS} || $one eq $other} {return 0}
+    if {($one in $noisy) != ($other in $noisy)} {return 1}
+    foreach group $drains {
+        foreach {a b} [list $one $other $other $one] {
+            if {$a in [lrange $group 0 1] && $b ni $group} {return 1}
+        }
+    }
+    return 0
+}
 
 # ==============================================================================
 # Drawing rules
@@ -600,16 +614,14 @@ foreach net [lsort [array names points]] {
         foreach other $risers {
             lassign $other other_net cx oc1 oc2
             set apart 0.6
-            if {($net in $noisy) != ($other_net in $noisy) && "VDD" ni [list $net $other_net] && "VSS" ni [list $net $other_net]} {
-                set apart 1.8
-            }
+            if {[kept_apart $net $other_net]} {set apart 1.8}
             if {abs($cx - $x) < $apart && $oc1 <= $c2 && $c1 <= $oc2} {set free 0; break}
         }
 
         # nor may it run over a stub of the other kind
         foreach stub $stubs {
             set stub_net [lindex $stub 1]
-            if {($net in $noisy) == ($stub_net in $noisy) || $stub_net in {VDD VSS} || $net in {VDD VSS}} {continue}
+            if {![kept_apart $net $stub_net]} {continue}
             set c [channel_of $stub]
             if {abs([lindex $stub 2] - $x) < 0.8 && $c1 <= $c && $c <= $c2 + 1} {set free 0; break}
         }
@@ -747,8 +759,7 @@ for {set c 0} {$c <= $row_count} {incr c} {
         foreach {net one} $tracks($c) {
             if {$one != $k} {continue}
             foreach {other two} $tracks($c) {
-                if {$two != $k + 1 || ($net in $noisy) == ($other in $noisy)} {continue}
-                if {$net in {VDD VSS} || $other in {VDD VSS}} {continue}
+                if {$two != $k + 1 || ![kept_apart $net $other]} {continue}
                 lassign $extent($c,$net) a1 a2
                 lassign $extent($c,$other) b1 b2
                 if {$a1 < $b2 + 1.0 && $b1 < $a2 + 1.0} {set split 1}
