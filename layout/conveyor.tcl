@@ -169,13 +169,13 @@ set floorplan {
     {{VSS  mirAa mirBa}}
     {{VSS  mirBb mirAb}}
     {{VSS  sw_n inv_n pass_n inv3_n mn cas2 sink ncas ncasr nbat}}
-    {{VDD sw_p inv_p pass_p inv3_p pbias pcas2 pcas pcasr} {tail inpair} {mid pbat} {we mp}}
+    {{VDD  sw_p inv_p pass_p inv3_p pbias pcas2 pcas pcasr} {tail inpair} {mid pbat} {we mp}}
     {{VSS  a3_pair a3t f3s f3}}
     {{VDD  mir_p tail}}
     {{VDD  a3_load top}}
 }
 
-# Ports are labelled on the first track or spine of their net.
+# Ports are labelled on the lowest track or the left spine of their net.
 set ports {VDD VSS we vcmd iout dem ibp_conv ibn_conv}
 
 # The DEM phases swing the full supply. A femtofarad more from demt than
