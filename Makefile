@@ -9,7 +9,7 @@ TCLSH   ?= tclsh
 
 .PHONY: all logic gates layout plot test unit signoff pending check demo clean
 
-all: logic gates
+all: logic gates layout
 
 include rtl/logic.mk
 
