@@ -15,13 +15,9 @@ Vrefsup   refsup    0 1.2
 Iref      refsup    iref     56n
 Rref      iref      0        100G
 Cref      iref      0        100f
-Ibp       ibp_conv  0        1u
-Ibn       vdd       ibn_conv 1u
-Ibn_int   vdd       ibn_int  250n
 
-* vdump stands in for the bias generator's 0.50 V node
-Vdump     vdump_src 0        0.5
-Rdump     vdump_src vdump    5k
+* bias block, loaded as in the channel
+.include $ROOT/bench/include/bias_feed.spice
 
 * ------------------------------------------------------------------------------
 * Electrode, +40 nA, then -40 nA from 24 us on

@@ -22,9 +22,9 @@ conveyor copy bench
 
 Vdd      vdd    0      {vdd}
 
-* bias currents
-Ibp      ibp    0      1u
-Ibn      vdd    ibn    1u
+* bias block, loaded as in the channel
+.include $ROOT/bench/include/bias_feed.spice
+Xintegrator_load vdd 0 ibn_int vdump integrator_load
 
 * command and counter potentials
 Vcmd     vcmd_s 0      0.5
@@ -50,7 +50,7 @@ Vdemi    dem_in 0      PWL(0 {vdem} {tstart} {vdem} {tstart+tedge} 0
 +                          {tstart+tframe+thalf} 0 {tstart+tframe+thalf+tedge} {vdem})
 Xdembuf  dem    dem_in vdd 0 sg13g2_buf_2
 
-Xdut     vdd 0 we vcmd iout dem ibp ibn conveyor
+Xdut     vdd 0 we vcmd iout dem ibp_conv ibn_conv conveyor
 
 * ==============================================================================
 * Runs

@@ -13,9 +13,9 @@ conveyor potentiostat loop bench
 
 Vdd      vdd    0      {vdd}
 
-* bias currents
-Ibp      ibp    0      1u
-Ibn      vdd    ibn    1u
+* bias block, loaded as in the channel
+.include $ROOT/bench/include/bias_feed.spice
+Xintegrator_load vdd 0 ibn_int vdump integrator_load
 
 * the command carries the AC test signal
 Vcmd     vcmd_s 0      DC 0.5 AC 1
@@ -35,7 +35,7 @@ Vout     iout   0      0.5
 Vdemi    dem_in 0      0
 Xdembuf  dem    dem_in vdd 0 sg13g2_buf_2
 
-Xdut     vdd 0 we vcmd iout dem ibp ibn conveyor
+Xdut     vdd 0 we vcmd iout dem ibp_conv ibn_conv conveyor
 
 * ==============================================================================
 * Runs

@@ -12,19 +12,17 @@ Vdd      vdd    0      {vdd}
 * Bias generator, vdump buffer
 * ==============================================================================
 
-xbias vdd 0 b_ibp_conv b_ibn_conv b_ibn_int b_ibn_cmp b_vth b_vdump bias
-
-xd_ibp_conv b_ibp_conv b_ibp_conv vdd vdd sg13_lv_pmos w=2u l=1u
-xd_ibn_conv b_ibn_conv b_ibn_conv 0 0 sg13_lv_nmos w=2u l=1u
-xd_ibn_int b_ibn_int b_ibn_int 0 0 sg13_lv_nmos w=1u l=1u
-xd_ibn_cmp b_ibn_cmp b_ibn_cmp 0 0 sg13_lv_nmos w=1u l=1u
+* The one bias block feeds the integrator and the conveyor below, and the
+* comparator's input devices.
+.include $ROOT/bench/include/bias_feed.spice
 
 * The buffer follows vth with unity feedback, so its loop gain is H / (1 - H)
 * with H = vdump / vth. The AC drive reaches vth through 1 F, which leaves the
-* operating point to the bias generator's own reference.
+* operating point to the bias generator's own reference. The drive is off
+* for the later loops.
 vac b_drive 0 dc 0 ac 1
-cac b_drive b_vth 1
-idump 0 b_vdump 0
+cac b_drive vth 1
+idump 0 vdump 0
 
 * ==============================================================================
 * Integrator, references and buffers
@@ -32,10 +30,6 @@ idump 0 b_vdump 0
 
 iref 0 i_iref 56n
 cref i_iref 0 100f
-ibn_int 0 i_ibn_int 250n
-cbn_int i_ibn_int 0 20f
-vdump_src i_vdump_src 0 0.5
-rdump i_vdump_src i_vdump 5k
 iout 0 i_iout 0
 ciout i_iout 0 20f
 
@@ -46,7 +40,7 @@ vpos i_ref_pos 0 {vdd}
 vneg i_ref_neg 0 {vdd}
 ven i_int_en 0 0
 
-xint vdd 0 i_iout i_iref i_vint i_vdump i_int_en i_ref_pos i_ref_neg i_ibn_int integrator
+xint vdd 0 i_iout i_iref i_vint vdump i_int_en i_ref_pos i_ref_neg ibn_int integrator
 
 * Every loop is measured by two AC current injections, one at each of two
 * nodes on the loop (g, the driving node, and b, the returned node). With the
@@ -70,8 +64,6 @@ ifol_b 0 xint.q_p dc 0 ac 0
 
 .param iin = 1n
 
-Ibp c_ibp 0 1u
-Ibn vdd c_ibn 1u
 
 Vcmd c_vcmd_s 0 0.5
 Rcmd c_vcmd_s c_vcmd 1k
@@ -88,7 +80,7 @@ Vout c_iout 0 0.5
 Vdemi c_dem_in 0 0
 Xdembuf c_dem c_dem_in vdd 0 sg13g2_buf_2
 
-Xconv vdd 0 c_we c_vcmd c_iout c_dem c_ibp c_ibn conveyor
+Xconv vdd 0 c_we c_vcmd c_iout c_dem ibp_conv ibn_conv conveyor
 
 * Each loop is cut into an amplifier (input node to output node) and a return
 * path (output node back to input node). A test current into the input node
@@ -102,7 +94,7 @@ Inn_out 0 xconv.cn2 DC 0 AC 0
 Inp_in 0 xconv.dp2 DC 0 AC 0
 Inp_out 0 xconv.a3o DC 0 AC 0
 
-.save v(b_vth) v(b_vdump)
+.save v(vth) v(vdump)
 .save v(xint.g_neg) v(xint.n_neg) v(xint.g_pos) v(xint.p_pos)
 .save v(xint.n_gate) v(xint.n_sense) v(xint.p_gate) v(xint.q_p)
 .save v(xconv.dn2) v(xconv.cn2) v(xconv.dp2) v(xconv.a3o)
@@ -122,7 +114,7 @@ while index < 3
   let load = loads[index]
   alter idump dc = $&load
   ac dec 50 100 1g
-  let gain  = v(b_vdump) / v(b_vth)
+  let gain  = v(vdump) / v(vth)
   let loop  = gain / (1 - gain)
   let mag   = vdb(loop)
   meas ac fc when mag=0 fall=1
@@ -134,6 +126,8 @@ while index < 3
   echo "crossover_khz = $&fc_khz"
   let index = index + 1
 end
+alter idump dc = 0
+alter vac ac = 0
 
 * ------------------------------------------------------------------------------
 * Integrator, four loops at three levels of vint

@@ -10,8 +10,10 @@ conveyor noise bench
 * ==============================================================================
 
 Vdd      vdd    0      {vdd}
-Ibp      ibp    0      1u
-Ibn      vdd    ibn    1u
+
+* bias block, loaded as in the channel
+.include $ROOT/bench/include/bias_feed.spice
+Xintegrator_load vdd 0 ibn_int vdump integrator_load
 
 * The bench resistors are noiseless, so the figures hold the conveyor alone.
 Vcmd     vcmd_s 0      0.5
@@ -32,7 +34,7 @@ Hmeas    nout   0      Vam     1
 Vdemi    dem_in 0      0
 Xdembuf  dem    dem_in vdd 0 sg13g2_buf_2
 
-Xdut     vdd 0 we vcmd iout dem ibp ibn conveyor
+Xdut     vdd 0 we vcmd iout dem ibp_conv ibn_conv conveyor
 
 * ==============================================================================
 * Noise per frame

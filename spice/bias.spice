@@ -39,7 +39,9 @@ XNC     cm    cm    VSS   VSS   sg13_lv_nmos w=1u  l=2u
 XSU1    su    VSS   VDD   VDD   sg13_lv_pmos w=0.15u l=40u
 XSU2    start VSS   su    VDD   sg13_lv_pmos w=0.15u l=40u
 XSD     start nd    VSS   VSS   sg13_lv_nmos w=4u    l=2u
-XS1     pg    start VSS   VSS   sg13_lv_nmos w=0.5u  l=1u
+* Minimum length, because a long device leaked 5 nA into pg at ff and 70 C
+* with its gate at 12 mV, and that leak grew with the supply.
+XS1     pg    start VSS   VSS   sg13_lv_nmos w=0.3u  l=0.13u
 
 * ------------------------------------------------------------------------------
 * Current outputs
@@ -70,7 +72,11 @@ XOPC    ibp_conv vc op    VSS   sg13_lv_nmos w=16u l=0.5u ng=4
 * One unit of PTAT current through rppd on top of a long NMOS diode. The
 * diode's falling VGS cancels the PTAT drop against temperature, and its
 * process shift opposes the PTAT shift at the paired slow and fast corners.
-XPV     vth   pg    VDD   VDD   sg13_lv_pmos w=4u  l=2u
+* The unit is cascoded from vcp, so that vth holds against supply steps.
+XPV     pv    pg    VDD   VDD   sg13_lv_pmos w=4u  l=2u
+XPVC    vth   vcp   pv    VDD   sg13_lv_pmos w=4u  l=0.5u
+XPCB    vcp   vcp   VDD   VDD   sg13_lv_pmos w=0.5u l=8u
+XNCB    vcp   nd    VSS   VSS   sg13_lv_nmos w=4u  l=2u
 XRV1    vth   rv1   VSS   rppd  w=0.5u l=600u
 XRV2    rv1   rv2   VSS   rppd  w=0.5u l=600u
 XRV3    rv2   rv3   VSS   rppd  w=0.5u l=600u

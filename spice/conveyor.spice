@@ -46,10 +46,12 @@ XNsinkR  foldr foldl VSS VSS      sg13_lv_nmos w=4u   l=4u
 * ==============================================================================
 
 * Nbat runs as a follower from VDD and only Pbat is a diode, so the battery
-* stays out of triode at ff and 70 C; IQ = Ib / sqrt(20 x 1.25) ideally,
-* 16.5 nA at tt and 13 to 21 nA over the corners
-XNbat    VDD gn mid VSS           sg13_lv_nmos w=100u l=1u ng=10
-XPbat    gp gp mid mid            sg13_lv_pmos w=50u  l=1u ng=5
+* stays out of triode at ff and 70 C; IQ = Ib / sqrt(5 x 6.25) ideally,
+* 17 nA at tt and 12 to 26 nA over the corners from the bias block. Nbat is
+* small and Pbat large, because the gate-drain capacitance of Nbat couples
+* VDD steps straight onto gn.
+XNbat    VDD gn mid VSS           sg13_lv_nmos w=25u  l=1u ng=5
+XPbat    gp gp mid mid            sg13_lv_pmos w=250u l=1u ng=25
 XNsinkB  gp ibn_conv VSS VSS      sg13_lv_nmos w=0.5u l=2u
 
 * follower gates referred to VSS against supply steps, 300 fF and 150 fF
@@ -96,9 +98,9 @@ XNa2o1   cn2  a2d a2o1 VSS        sg13_lv_nmos w=3u  l=10u
 XNa2o2   a2o1 a2d a2o2 VSS        sg13_lv_nmos w=3u  l=10u
 XNa2o3   a2o2 a2d a2o3 VSS        sg13_lv_nmos w=3u  l=10u
 XNa2o4   a2o3 a2d VSS  VSS        sg13_lv_nmos w=3u  l=10u
-* 0.6 pF puts the loop crossover below the dn2 pole at 4 nA and lets dn2
+* 0.73 pF puts the loop crossover below the dn2 pole at 4 nA and lets dn2
 * settle within a DEM half phase
-XCn2     cn2 VSS cap_cmim w=20u l=20u
+XCn2     cn2 VSS cap_cmim w=22u l=22u
 XNcas2   iout cn2 dn2 VSS         sg13_lv_nmos w=4u  l=0.5u
 
 * ==============================================================================
@@ -120,7 +122,9 @@ XNa3d    a3d xp  a3t VSS          sg13_lv_nmos w=4u  l=10u
 XNa3o    a3o dp2 a3t VSS          sg13_lv_nmos w=4u  l=10u
 XPa3d    a3d a3d VDD VDD          sg13_lv_pmos w=6u  l=10u
 XPa3o    a3o a3d VDD VDD          sg13_lv_pmos w=6u  l=10u
-XCp2     a3o VSS cap_cmim w=20u l=20u
+* 1 pF to VDD, because a3o must follow VDD on a supply step and a load to
+* VSS made the output lag the diode
+XCp2     a3o VDD cap_cmim w=26u l=26u
 
 * cascode gate shifted down from a3o so the amplifier stays out of triode
 XNf3     VDD a3o cp2 VSS          sg13_lv_nmos w=4u  l=1u
