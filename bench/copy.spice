@@ -58,7 +58,7 @@ Xdut     vdd 0 we vcmd iout dem ibp_conv ibn_conv conveyor
 
 .control
 set num_threads=1
-save i(vam) i(vwe)
+save i(vam) i(vwe) v(xdut.xn) v(xdut.dn2) v(xdut.xp) v(xdut.dp2)
 
 * one run each: input current, iout voltage, dem toggling, cycles, figure
 * (figure 1 is a percentage, 2 an error current, 3 the iout current itself)
@@ -97,9 +97,53 @@ while run <= 15
     let value = q_out / window * 1e12
   end
   echo "$run_name[$&run] = $&value"
+  if kind = 3
+    set tran_plot = $curplot
+    setplot const
+    let iout_0n = {$tran_plot}.value
+    setplot $tran_plot
+  end
   destroy all
   let run = run + 1
 end
+
+* ------------------------------------------------------------------------------
+* Terms of the error at 0 nA
+* ------------------------------------------------------------------------------
+* The operating points of the two DEM states give the static residue that
+* DEM leaves (the quiescent-current residue of the two mirrors, with the
+* leakage around them), and the transient figure above less their mean is
+* the DEM settling term. The regulating amplifier offsets are the drain
+* differences that each amplifier holds, averaged over the two states.
+alterparam iin  = 0
+alterparam vout = 0.5
+let offset_n = 0
+let offset_p = 0
+let residue  = 0
+set state_name = ( residue_dem_low_pa residue_dem_high_pa )
+let state = 0
+while state <= 1
+  alterparam dem_on = $&state
+  reset
+  op
+  let iout_state = i(vam) * 1e12
+  let drain_n    = (v(xdut.dn2) - v(xdut.xn)) * 500
+  let drain_p    = (v(xdut.dp2) - v(xdut.xp)) * 500
+  let index      = state + 1
+  echo "$state_name[$&index] = $&iout_state"
+  set op_plot = $curplot
+  setplot const
+  let residue  = residue + {$op_plot}.iout_state / 2
+  let offset_n = offset_n + {$op_plot}.drain_n
+  let offset_p = offset_p + {$op_plot}.drain_p
+  destroy $op_plot
+  let state = state + 1
+end
+let settling = iout_0n - residue
+echo "residue_static_pa = $&residue"
+echo "dem_settling_pa = $&settling"
+echo "offset_nmos_mv = $&offset_n"
+echo "offset_pmos_mv = $&offset_p"
 .endc
 
 .end

@@ -82,22 +82,24 @@ XSna2    na demt dn2 VSS          sg13_lv_nmos w=0.3u l=0.13u
 XSnb1    nb demt xn VSS           sg13_lv_nmos w=0.3u l=0.13u
 XSnb2    nb demb dn2 VSS          sg13_lv_nmos w=0.3u l=0.13u
 
-* output regulation, dn2 follows xn; 20 nA tail, 60 um2 pair and 120 um2
-* loads hold the offset sigma near 0.7 mV; a larger pair loads xn and slows
+* output regulation, dn2 follows xn; 20 nA tail, 60 um2 pair and 480 um2
+* loads hold the offset sigma near 0.5 mV; a larger pair loads xn and slows
 * the DEM settling
 XPa2t    a2t ibp_conv VDD VDD     sg13_lv_pmos w=1u   l=10u
 XPa2d    a2d xn  a2t a2t          sg13_lv_pmos w=6u  l=10u
-* 4% wider to cancel the systematic offset from the load drain voltages
-XPa2o    cn2 dn2 a2t a2t          sg13_lv_pmos w=6.25u l=10u
-* load stacks keep their gate above 0.1 V at ff, like the mirror
-XNa2d1   a2d  a2d a2d1 VSS        sg13_lv_nmos w=3u  l=10u
-XNa2d2   a2d1 a2d a2d2 VSS        sg13_lv_nmos w=3u  l=10u
-XNa2d3   a2d2 a2d a2d3 VSS        sg13_lv_nmos w=3u  l=10u
-XNa2d4   a2d3 a2d VSS  VSS        sg13_lv_nmos w=3u  l=10u
-XNa2o1   cn2  a2d a2o1 VSS        sg13_lv_nmos w=3u  l=10u
-XNa2o2   a2o1 a2d a2o2 VSS        sg13_lv_nmos w=3u  l=10u
-XNa2o3   a2o2 a2d a2o3 VSS        sg13_lv_nmos w=3u  l=10u
-XNa2o4   a2o3 a2d VSS  VSS        sg13_lv_nmos w=3u  l=10u
+* 3% narrower to cancel the systematic offset from the load drain voltages
+XPa2o    cn2 dn2 a2t a2t          sg13_lv_pmos w=5.8u l=10u
+* Long load stacks keep their transconductance low against the pair's, so
+* their mismatch adds less to the offset. Their gate stays above 0.1 V at
+* ff, like the mirror.
+XNa2d1   a2d  a2d a2d1 VSS        sg13_lv_nmos w=3u  l=40u
+XNa2d2   a2d1 a2d a2d2 VSS        sg13_lv_nmos w=3u  l=40u
+XNa2d3   a2d2 a2d a2d3 VSS        sg13_lv_nmos w=3u  l=40u
+XNa2d4   a2d3 a2d VSS  VSS        sg13_lv_nmos w=3u  l=40u
+XNa2o1   cn2  a2d a2o1 VSS        sg13_lv_nmos w=3u  l=40u
+XNa2o2   a2o1 a2d a2o2 VSS        sg13_lv_nmos w=3u  l=40u
+XNa2o3   a2o2 a2d a2o3 VSS        sg13_lv_nmos w=3u  l=40u
+XNa2o4   a2o3 a2d VSS  VSS        sg13_lv_nmos w=3u  l=40u
 * 0.73 pF puts the loop crossover below the dn2 pole at 4 nA and lets dn2
 * settle within a DEM half phase
 XCn2     cn2 VSS cap_cmim w=22u l=22u
