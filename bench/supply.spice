@@ -74,7 +74,7 @@ Vam_int     vint_s   vint     0
 * WE and vth are compared 5 us after the step with their values just before
 * it, and each charge is the change over the 5 us after the step against the
 * same span of the unstepped run. The conveyor's charge is the current out of
-* iout, the reference's is the rest of the current into vint.
+* iout, and the reference's is the rest of the current that vint takes.
 .control
 set num_threads=1
 save v(we) v(vth) i(vam_out) i(vam_int)
@@ -98,7 +98,7 @@ while run <= 5
   meas tran vth_after  avg v(vth) from=9.5u to=10u
   meas tran q_out      integ i(vam_out) from=5u to=10u
   meas tran q_int      integ i(vam_int) from=5u to=10u
-  let q_ref = q_int - q_out
+  let q_ref = -q_int - q_out
   if run = 1
     set tran_plot = $curplot
     setplot const
