@@ -88,7 +88,7 @@ XCV     vth   VSS   cap_cmim w=36.5u l=36.5u
 * ------------------------------------------------------------------------------
 * vdump buffer
 * ------------------------------------------------------------------------------
-* Two stages with the dominant pole on the 10 pF load. The first stage has a
+* Two stages with the dominant pole on the 15 pF load. The first stage has a
 * low gain of about 3.5 (XB5 shunts its output), so its pole at the XB2 gate
 * stays far above the crossover. XB2 carries the 1 uA sink of XB6..XB9 plus
 * the dumped current, and is short so that its gate adds little to that pole.
@@ -107,8 +107,8 @@ XB7     bs    nd    VSS   VSS   sg13_lv_nmos w=4u  l=2u
 XB8     bs    nd    VSS   VSS   sg13_lv_nmos w=4u  l=2u
 XB9     bs    nd    VSS   VSS   sg13_lv_nmos w=4u  l=2u
 XBSC    vdump vc    bs    VSS   sg13_lv_nmos w=16u l=0.5u ng=4
-* 10 pF
-XCD     vdump VSS   cap_cmim w=81.6u l=81.6u
+* 15 pF, for 60 degrees of margin at ff and 70 C, where 10 pF left 51.5
+XCD     vdump VSS   cap_cmim w=100u l=100u
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
