@@ -12,8 +12,8 @@ slow and fast.
 2 Cause
 -------
 
-The paths were separated in a copy of the conveyor whose VDD pins were split
-into groups, each on its own source. Groups that share a gate reference stay
+The paths were separated in a working copy of the conveyor whose VDD pins
+were split into groups, each on its own source (not kept in the project). Groups that share a gate reference stay
 together (the bias diode XPbias with the OTA tail, top sources, cascode gate
 and the NMOS regulator tail), because a split between them only measures
 the reference against itself. The table gives the charge through iout in the
@@ -50,5 +50,21 @@ The PMOS regulator's compensation capacitor XCp2 now returns to VDD, so
 that a3o follows the supply without being recharged by the amplifier. This
 moved the PMOS mirror path from -2.0 to -1.7 fC.
 
-The charge still left at the fast corner is about -3.8 fC per step, and the
-vth path of the bias block is described in its own note.
+The supply testbench steps each block's supply on its own. The table gives
+its figures with every block stepped together, for the first-cut circuits
+(commit fb7d612 with the new testbenches) and after the fixes (commit
+a2caede), schematic, samples 0. The iout charge is the charge out of iout
+in the 5 us after the step, and the I_REF+ charge that of the reference
+steered onto vint.
+
+======  ==============  ==============  ==============  ==============
+corner  WE step         iout charge     vth step        I_REF+ charge
+======  ==============  ==============  ==============  ==============
+tt      5.1 to 2.2 uV   8.6 to 4.3 fC   1.19 to 0.80    1.6 to 1.6 fC
+slow    8.3 to 3.6 uV   8.3 to 4.3 fC   1.32 to 0.92    1.7 to 1.7 fC
+fast    3.0 to 1.8 uV   8.0 to 3.9 fC   1.51 to 0.75    1.7 to 1.6 fC
+======  ==============  ==============  ==============  ==============
+
+The vth step is in millivolts per 50 mV, and its path in the bias block is
+described in the note on the start-up leakage. About 4 fC per step (0.7 LSB)
+still leaves iout, mostly through the battery and the PMOS mirror.
