@@ -35,3 +35,14 @@ PMOS output regulator      47.6               58.9
 
 The DEM settling of the NMOS mirror slows with XCn2 (see the note on DEM
 settling), so it was raised only as far as the margin needs.
+
+With the longer NMOS regulator loads of the note on the copy error at fast,
+the loops testbench gives the conveyor's regulators the margins below
+(schematic, samples 0, commit fae09d4), worst of 1, +50 and -50 nA.
+
+=========================  =====  =====  =====
+loop                       tt     slow   fast
+=========================  =====  =====  =====
+NMOS output regulator      60.6   55.5   73.1
+PMOS output regulator      68.3   60.9   75.7
+=========================  =====  =====  =====
