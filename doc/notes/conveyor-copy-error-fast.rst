@@ -81,14 +81,14 @@ aim of 35 pA is still missed by 2.5 pA at fast.
 
 The copy testbench now prints these terms itself. The table gives the
 final figures over 16 samples at each corner (schematic, commit 8ba85bd for
-tt, commit 30e3fd4 for slow and fast, which hold the same conveyor).
+tt and commit 81e0be6 for slow and fast, which hold the same conveyor).
 
 ===================================  =========  =========  =========
 figure                               tt         slow       fast
 ===================================  =========  =========  =========
 copy_error_1n, worst sample          23.5 pA    19.4 pA    37.5 pA
 copy_error_50n, worst sample         0.14 %     0.12 %     0.58 %
-residue_static_pa, range             -7 to 22              -23 to 24
-dem_settling_pa, range               -15 to 15             -20 to 6
-offset_nmos_mv, sigma                0.45                  0.50
+residue_static_pa, range             -7 to 22   -13 to 17  -23 to 24
+dem_settling_pa, range               -15 to 15  -12 to 17  -20 to 6
+offset_nmos_mv, sigma                0.45       0.45       0.50
 ===================================  =========  =========  =========
