@@ -39,7 +39,9 @@ XNC     cm    cm    VSS   VSS   sg13_lv_nmos w=1u  l=2u
 XSU1    su    VSS   VDD   VDD   sg13_lv_pmos w=0.15u l=40u
 XSU2    start VSS   su    VDD   sg13_lv_pmos w=0.15u l=40u
 XSD     start nd    VSS   VSS   sg13_lv_nmos w=4u    l=2u
-XS1     pg    start VSS   VSS   sg13_lv_nmos w=0.5u  l=1u
+* Minimum length, because a long device leaked 5 nA into pg at ff and 70 C
+* with its gate at 12 mV, and that leak grew with the supply.
+XS1     pg    start VSS   VSS   sg13_lv_nmos w=0.3u  l=0.13u
 
 * ------------------------------------------------------------------------------
 * Current outputs
@@ -70,7 +72,11 @@ XOPC    ibp_conv vc op    VSS   sg13_lv_nmos w=16u l=0.5u ng=4
 * One unit of PTAT current through rppd on top of a long NMOS diode. The
 * diode's falling VGS cancels the PTAT drop against temperature, and its
 * process shift opposes the PTAT shift at the paired slow and fast corners.
-XPV     vth   pg    VDD   VDD   sg13_lv_pmos w=4u  l=2u
+* The unit is cascoded from vcp, so that vth holds against supply steps.
+XPV     pv    pg    VDD   VDD   sg13_lv_pmos w=4u  l=2u
+XPVC    vth   vcp   pv    VDD   sg13_lv_pmos w=4u  l=0.5u
+XPCB    vcp   vcp   VDD   VDD   sg13_lv_pmos w=0.5u l=8u
+XNCB    vcp   nd    VSS   VSS   sg13_lv_nmos w=4u  l=2u
 XRV1    vth   rv1   VSS   rppd  w=0.5u l=600u
 XRV2    rv1   rv2   VSS   rppd  w=0.5u l=600u
 XRV3    rv2   rv3   VSS   rppd  w=0.5u l=600u
@@ -82,7 +88,7 @@ XCV     vth   VSS   cap_cmim w=36.5u l=36.5u
 * ------------------------------------------------------------------------------
 * vdump buffer
 * ------------------------------------------------------------------------------
-* Two stages with the dominant pole on the 10 pF load. The first stage has a
+* Two stages with the dominant pole on the 15 pF load. The first stage has a
 * low gain of about 3.5 (XB5 shunts its output), so its pole at the XB2 gate
 * stays far above the crossover. XB2 carries the 1 uA sink of XB6..XB9 plus
 * the dumped current, and is short so that its gate adds little to that pole.
@@ -101,8 +107,8 @@ XB7     bs    nd    VSS   VSS   sg13_lv_nmos w=4u  l=2u
 XB8     bs    nd    VSS   VSS   sg13_lv_nmos w=4u  l=2u
 XB9     bs    nd    VSS   VSS   sg13_lv_nmos w=4u  l=2u
 XBSC    vdump vc    bs    VSS   sg13_lv_nmos w=16u l=0.5u ng=4
-* 10 pF
-XCD     vdump VSS   cap_cmim w=81.6u l=81.6u
+* 15 pF, for 60 degrees of margin at ff and 70 C, where 10 pF left 51.5
+XCD     vdump VSS   cap_cmim w=100u l=100u
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
