@@ -37,13 +37,19 @@ proc trim::step {} {
 # Readout checks
 # ------------------------------------------------------------------------------
 
-# A readout is a number of LSB within the signed 8-bit range.  Anything else
-# stops the search, because a wrong trim would be burned in silently.
+# A readout is a plain decimal number of LSB within the signed 8-bit range.
+# Tcl also reads hex, octal, exponents, Inf and padded strings as numbers,
+# so the text itself is matched. Anything else stops the search, because a
+# wrong trim would be burned in silently.
+proc trim::decimal {value} {
+    return [regexp {^-?(0|[1-9][0-9]*)(\.[0-9]+)?$} $value]
+}
+
 proc trim::checked {value code} {
     if {$value eq ""} {
         error "trim: no code readout at trim $code"
     }
-    if {![string is double -strict $value]} {
+    if {![decimal $value]} {
         error "trim: garbled code readout '$value' at trim $code"
     }
     if {$value < -128 || $value > 127} {
@@ -63,7 +69,7 @@ proc trim::mean_code {records least} {
         }
         lassign $record code valid overrange
         foreach field [list $code $valid $overrange] {
-            if {![string is integer -strict $field]} {
+            if {![regexp {^-?(0|[1-9][0-9]*)$} $field]} {
                 error "trim: garbled code record '$record'"
             }
         }
@@ -87,22 +93,83 @@ proc trim::mean_code {records least} {
 
 # Successive approximation from the most significant trim pin.  A probe keeps
 # its bit while the readout stays at or below the target plus half a step, so
-# the result is the trim whose code lies nearest the target.  The readout is a
-# command prefix called with the trim code; it returns the code in LSB.
+# the result is the trim whose code lies nearest the target.  The step is the
+# nominal one until two probes give the part's own.  The readout is a command
+# prefix called with the trim code; it returns the code in LSB.
 proc trim::search {readout} {
     variable bits
-    set limit [expr {[target] + 0.5 * [step]}]
     set code 0
     set probes {}
     for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {
         set candidate [expr {$code | (1 << $bit)}]
         set value [checked [{*}$readout $candidate] $candidate]
         lappend probes [list $candidate $value]
-        if {$value <= $limit} {
+        if {$value <= [target] + 0.5 * [slope $probes]} {
             set code $candidate
         }
     }
-    return [dict create trim $code probes $probes target [target] limit $limit]
+
+    # trim 0 is read only when the search ends there
+    set top [expr {(1 << $bits) - 1}]
+    if {$code == 0} {
+        lappend probes [list 0 [checked [{*}$readout 0] 0]]
+    }
+    moves $probes
+
+    # answers beyond the ends of the range
+    set half [expr {0.5 * [slope $probes]}]
+    set value [lindex $probes end 1]
+    if {$code == 0 && $value > [target] + $half} {
+        error "trim: code $value at trim 0 is above [format %.3f [expr {[target] + $half}]], the answer lies below trim 0"
+    }
+    if {$code == $top && $value < [target] - $half} {
+        error "trim: code $value at trim $top is below [format %.3f [expr {[target] - $half}]], the answer lies above trim $top"
+    }
+    return [dict create trim $code probes $probes target [target] limit [expr {[target] + $half}]]
+}
+
+# Least-squares code change per trim code over the probes so far, or the
+# nominal step before there are two.
+proc trim::slope {probes} {
+    set count [llength $probes]
+    if {$count < 2} {
+        return [step]
+    }
+    set sum_code 0.0
+    set sum_value 0.0
+    foreach probe $probes {
+        lassign $probe code value
+        set sum_code [expr {$sum_code + $code}]
+        set sum_value [expr {$sum_value + $value}]
+    }
+    set mean_code [expr {$sum_code / $count}]
+    set mean_value [expr {$sum_value / $count}]
+    set products 0.0
+    set squares 0.0
+    foreach probe $probes {
+        lassign $probe code value
+        set products [expr {$products + ($code - $mean_code) * ($value - $mean_value)}]
+        set squares [expr {$squares + ($code - $mean_code) ** 2}]
+    }
+    return [expr {$products / $squares}]
+}
+
+# Every pair of probes must move by about one step per trim code, so a stuck
+# or swapped trim pin, or a readout that ignores the pins, stops the search.
+proc trim::moves {probes {low 0.5} {high 1.5}} {
+    set step [step]
+    foreach first [lrange $probes 0 end-1] {
+        set probes [lrange $probes 1 end]
+        foreach second $probes {
+            lassign $first code_a value_a
+            lassign $second code_b value_b
+            set slope [expr {($value_b - $value_a) / double($code_b - $code_a)}]
+            if {$slope < $low * $step || $slope > $high * $step} {
+                error [format "trim: the readout moves %.3f LSB per trim code from trim %d to %d, expected %.3f" \
+                    $slope $code_a $code_b $step]
+            }
+        }
+    }
 }
 
 proc trim::record {path result} {
