@@ -66,27 +66,36 @@ proc deck::write {source target vdd temp {overrides {}} {commands {}}} {
     close $channel
 }
 
-# Runs ngspice on each deck in its own folder, all at once, and fails when
-# any of them fails or reports an error.
+# Runs ngspice on each deck in its own folder, at most jobs at once
+# (LINREDOX_JOBS, 4 unless set), and fails when any of them fails or reports
+# an error.
 proc deck::run_all {decks} {
-    set jobs {}
-    foreach path $decks {
-        set folder [file dirname $path]
-        set name [file tail $path]
-        lappend jobs [list $path [open "|sh -c {cd $folder && exec ngspice -b $name > [file rootname $name].log 2>&1}" r]]
-    }
-    set failed {}
-    foreach job $jobs {
-        lassign $job path channel
-        if {[catch {close $channel} message]} {
-            lappend failed "$path: $message"
+    set jobs 4
+    if {[info exists ::env(LINREDOX_JOBS)]} {
+        set jobs $::env(LINREDOX_JOBS)
+        if {![regexp {^[1-9][0-9]*$} $jobs]} {
+            error "deck: LINREDOX_JOBS is '$jobs', not a count"
         }
     }
-    foreach job $jobs {
-        set path [lindex $job 0]
+    set failed {}
+    for {set first 0} {$first < [llength $decks]} {incr first $jobs} {
+        set running {}
+        foreach path [lrange $decks $first [expr {$first + $jobs - 1}]] {
+            set folder [file dirname $path]
+            set name [file tail $path]
+            lappend running [list $path [open "|sh -c {cd $folder && exec ngspice -b $name > [file rootname $name].log 2>&1}" r]]
+        }
+        foreach job $running {
+            lassign $job path channel
+            if {[catch {close $channel} message]} {
+                lappend failed "$path: $message"
+            }
+        }
+    }
+    foreach path $decks {
         set log [slurp "[file rootname $path].log"]
         foreach line [split $log "\n"] {
-            if {[regexp {^\s*Error|timestep too small|[Mm]ismatched XSPICE} $line]} {
+            if {[regexp {^\s*Error|[Tt]imestep too small|[Mm]ismatched XSPICE} $line]} {
                 lappend failed "$path: $line"
                 break
             }

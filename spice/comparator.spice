@@ -93,10 +93,26 @@ XMout_p     cmp      hold_b   VDD     VDD sg13_lv_pmos w=1u   l=0.13u
 * Estimated wire loads
 * ------------------------------------------------------------------------------
 
-Cwire_pre_a   pre_a   VSS 2f
-Cwire_pre_b   pre_b   VSS 2f
-Cwire_latch_x latch_x VSS 1f
-Cwire_latch_y latch_y VSS 1f
+* Every node gets a linear load. A node whose only capacitance is MOS charge
+* can fail Newton at any time step when the strobe edge arrives, which
+* stopped whole-circuit runs on 'timestep too small'.
+Cwire_bias_p  bias_p   VSS 1f
+Cwire_tail    tail     VSS 2f
+Cwire_casc_a  casc_a   VSS 1f
+Cwire_casc_b  casc_b   VSS 1f
+Cwire_pre_a   pre_a    VSS 2f
+Cwire_pre_b   pre_b    VSS 2f
 Cwire_strobe  strobe_b VSS 2f
+Cwire_latch_t latch_t  VSS 1f
+Cwire_latch_p latch_p  VSS 0.5f
+Cwire_latch_q latch_q  VSS 0.5f
+Cwire_latch_x latch_x  VSS 1f
+Cwire_latch_y latch_y  VSS 1f
+Cwire_set_b   set_b    VSS 1f
+Cwire_reset_b reset_b  VSS 1f
+Cwire_hold    hold     VSS 1f
+Cwire_hold_b  hold_b   VSS 1f
+Cwire_nand1_m nand1_m  VSS 0.5f
+Cwire_nand2_m nand2_m  VSS 0.5f
 
 .ends comparator

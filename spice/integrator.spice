@@ -176,5 +176,25 @@ Cwire_g_neg   g_neg   VSS 2f
 Cwire_g_pos   g_pos   VSS 2f
 Cwire_x_neg   x_neg   VSS 3f
 Cwire_x_pos   x_pos   VSS 3f
+Cwire_bias_p  bias_p  VSS 1f
+Cwire_tail_b  tail_b  VSS 1f
+Cwire_tail_n  tail_n  VSS 1f
+Cwire_tail_p  tail_p  VSS 1f
+Cwire_sink_c  sink_c  VSS 1f
+Cwire_n_in    n_in    VSS 1f
+Cwire_n_sense n_sense VSS 1f
+Cwire_bn_d    bn_d    VSS 1f
+Cwire_n_neg_1 n_neg_1 VSS 1f
+Cwire_n_neg_2 n_neg_2 VSS 1f
+Cwire_n_cp_1  n_copy_1 VSS 1f
+Cwire_n_cp_2  n_copy_2 VSS 1f
+Cwire_n_copy  n_copy  VSS 1f
+Cwire_an_d    an_d    VSS 1f
+Cwire_ap_da   ap_da   VSS 1f
+Cwire_ap_db   ap_db   VSS 1f
+Cwire_ap_m    ap_m    VSS 1f
+Cwire_en_b    int_en_b  VSS 1f
+Cwire_rp_b    ref_pos_b VSS 1f
+Cwire_rn_b    ref_neg_b VSS 1f
 
 .ends integrator

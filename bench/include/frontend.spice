@@ -53,13 +53,22 @@ Vtrim0 trim0 0 {trim0 * vdd}
 * Channel
 * ------------------------------------------------------------------------------
 
-* logic outputs l_* reach the channel through kit buffers on the same supply
-Xbuf_int_en  int_en  l_int_en  vdd 0 sg13g2_buf_2
-Xbuf_dem     dem     l_dem     vdd 0 sg13g2_buf_2
-Xbuf_ref_pos ref_pos l_ref_pos vdd 0 sg13g2_buf_2
-Xbuf_ref_neg ref_neg l_ref_neg vdd 0 sg13g2_buf_2
-Xbuf_strobe  strobe  l_strobe  vdd 0 sg13g2_buf_2
+* Logic outputs l_* reach the channel through kit buffers on the same
+* supply. Vbuf only meters their share of the supply current.
+Vbuf         vdd     vdd_buf   0
+Xbuf_int_en  int_en  l_int_en  vdd_buf 0 sg13g2_buf_2
+Xbuf_dem     dem     l_dem     vdd_buf 0 sg13g2_buf_2
+Xbuf_ref_pos ref_pos l_ref_pos vdd_buf 0 sg13g2_buf_2
+Xbuf_ref_neg ref_neg l_ref_neg vdd_buf 0 sg13g2_buf_2
+Xbuf_strobe  strobe  l_strobe  vdd_buf 0 sg13g2_buf_2
 
 Xch vdd 0 we vcmd iref int_en dem ref_pos ref_neg strobe cmp linredox
-Ccmp_load cmp 0 3f
+
+* routing from the buffers into the macro, and the logic input on cmp
+Cwire_int_en  int_en  0 5f
+Cwire_dem     dem     0 5f
+Cwire_ref_pos ref_pos 0 5f
+Cwire_ref_neg ref_neg 0 5f
+Cwire_strobe  strobe  0 5f
+Ccmp_load     cmp     0 3f
 .include $ROOT/spice/linredox.spice
