@@ -93,9 +93,7 @@ XMout_p     cmp      hold_b   VDD     VDD sg13_lv_pmos w=1u   l=0.13u
 * Estimated wire loads
 * ------------------------------------------------------------------------------
 
-* Every node gets a linear load. A node whose only capacitance is MOS charge
-* can fail Newton at any time step when the strobe edge arrives, which
-* stopped whole-circuit runs on 'timestep too small'.
+* every node, until the comparator is drawn
 Cwire_bias_p  bias_p   VSS 1f
 Cwire_tail    tail     VSS 2f
 Cwire_casc_a  casc_a   VSS 1f

@@ -5,25 +5,42 @@ Channel: whole-circuit runs stop on time step
 1 Failure
 =========
 
-Whole-circuit decks with the logic as XSPICE gates stopped with "Timestep too
-small ... cause unrecorded" at a falling clock edge, where strobe rises and
-the comparator latches. With gear integration this happened in the rippled
-run at tt (16.05 us), in the conversion run at the slow corner (133.2 us) and
-in trim held points at 1.08 V.
+Whole-circuit decks with the logic as XSPICE gates stop with "Timestep too
+small ... cause unrecorded" at a comparator strobe. With gear integration
+this happened in the rippled run at tt (16.05 us), in the conversion run at
+the slow corner (133.2 us) and in trim held points at 1.08 V. Trapezoidal
+integration with a 10 TOhm shunt on every node ended some of these stops but
+not all of them.
 
 2 Cause
 =======
 
-The cause is not known. Each stop falls on a comparator decision during
-de-integration, where the latch regenerates within a nanosecond while the
-XSPICE gates and bridges schedule events 10 to 200 ps apart. A larger itl4
-and a minimum breakpoint spacing of 20 ps did not help.
+The cause is narrowed but not found. The held point at tt, 1.08 V, 0 C and
+trim 18 was rerun with only the comparator nodes saved. The last accepted
+point lies at 79.1503 us, exactly where the strobe's bridge ramp starts
+(falling clock edge plus the 100 ps delays of the oscillator, the inverter
+and the AND gate). vint was 38 mV below vth there, so the decision itself
+was not marginal. Every later attempt failed Newton, the step fell by 8
+each time down to the minimum of 1e-19 s, and no node was named. The run
+counted 12680 rejected against 43912 accepted time points.
+
+A linear wire load was then put on every comparator and integrator node
+that had none (18 and 20 nodes, 0.5 to 2 fF) and on the five control wires
+into the macro (5 fF). The same held point then stopped at 49.9503 us, again
+at a strobe ramp start, so a missing wire load in those two blocks is not
+the cause. The held point at 1.08 V and 70 C completed its 90 us with the
+loads. Many conveyor nodes still carry no linear capacitance.
+
+The same collapse appears without any XSPICE model. The kit-cell logic alone,
+with its reset pin fed through 1 kOhm or 100 Ohm, stops at 37.3 ns of the
+supply ramp with "trouble with node rst_n". A 50 fF load on rst_n did not help,
+and a 1 Ohm feed removed the stop over the 0.3 us that were run. This points
+at the MOS models on nodes that are only weakly tied rather than at the
+XSPICE bridges, but it is not shown for the channel.
 
 3 Fix
 =====
 
-The front end of the whole-circuit decks sets trapezoidal integration and a
-10 TOhm shunt on every node (50 fA at 0.5 V). With both, the slow conversion
-run completed, and so did the rippled run at slow and fast. The rippled run
-at tt still stops at 16.35 us, and trim held points at 1.08 V still stop, so
-the fix is partial. These runs are listed as open.
+None yet. The wire loads stay because every node of a circuit that is not
+drawn gets one. The trimmed gain row and the ripple row stay open in
+signoff/pending while held points and the rippled run can stop.
