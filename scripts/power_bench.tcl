@@ -188,7 +188,9 @@ proc power::main {} {
     puts "logic_run_s = $logic_seconds"
 }
 
-if {[catch power::main message]} {
-    puts stderr $message
-    exit 1
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch power::main message]} {
+        puts stderr $message
+        exit 1
+    }
 }
