@@ -31,12 +31,14 @@ at a strobe ramp start, so a missing wire load in those two blocks is not
 the cause. The held point at 1.08 V and 70 C completed its 90 us with the
 loads. Many conveyor nodes still carry no linear capacitance.
 
-The same collapse appears without any XSPICE model. The kit-cell logic alone,
-with its reset pin fed through 1 kOhm or 100 Ohm, stops at 37.3 ns of the
-supply ramp with "trouble with node rst_n". A 50 fF load on rst_n did not help,
-and a 1 Ohm feed removed the stop over the 0.3 us that were run. This points
-at the MOS models on nodes that are only weakly tied rather than at the
-XSPICE bridges, but it is not shown for the channel.
+The same collapse appears without any XSPICE model. The kit-cell logic
+alone, run from a supply ramp with a 10 ns maximum step, stops at 37.3 ns
+with "trouble with node rst_n" whether the reset pin is fed through 1 kOhm,
+100 Ohm or 1 Ohm, and with 50 fF on rst_n. With a 6 ns maximum step the same
+deck passed that point. The collapse therefore depends on the sequence of
+time steps that reaches a fast edge, not on the load or the drive of one
+node, which also explains why only some runs stop and why each change to a
+deck moves the stop to another strobe.
 
 3 Fix
 =====
