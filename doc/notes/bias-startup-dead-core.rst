@@ -27,6 +27,7 @@ itself must lie in a window that spans the corner spread of the unit
 current and four sigma of mismatch, otherwise the bench prints 10 ms. Two
 deliberate start-up faults are known-answer cases of a unit test: the
 start-up pull-down wired to the wrong core node holds the core at a few
-nanoamperes and reads 190 us at tt, and halved core resistors double every
-current and read 10 ms. The stock bias reads 7.3 us at tt. Over 16 samples
+nanoamperes after the 10 us ramp and reads 190 us at tt (the 1 ms ramp
+still starts it), and halved core resistors double every current, which
+puts the working point outside its window. The stock bias reads 7.3 us at tt. Over 16 samples
 the worst figures were 2.1 us at fast and 10.9 us at slow.
