@@ -10,6 +10,11 @@ linredox power, conversion logic as kit-cell transistors
 .param trst=0.5u
 .param trim4=1 trim3=0 trim2=0 trim1=0 trim0=0
 
+* Integration as in the whole-circuit decks. This deck gives supply current
+* alone, so a reltol of 1e-3 is enough and keeps the 3132 kit-cell
+* transistors affordable.
+.options method=trap rshunt=1e13 reltol=1e-3
+
 VDD  vdd_src 0 {vdd}
 Rvdd vdd_src vdd 0.5
 
