@@ -38,8 +38,8 @@ the steps grow back.
 The whole-circuit decks and the trim bench set a 50 ns maximum step, so a
 quiet cycle takes 2 points. The conversion deck at tt then took 447 s of
 analysis time against 578 s before, with 39412 accepted points against
-47576, both measured on the same loaded machine (commit of this note and
-its parent). The exact codes moved by at most 0.001 LSB (44.998 and -44.906
+47576, both from the schematic and measured on the same loaded machine
+(commits 48e0c67 and fb7d612). The exact codes moved by at most 0.001 LSB (44.998 and -44.906
 against 44.997 and -44.907). The sequence deck, which stepped at 5 ns,
 gains more. A reltol of 1e-3 would halve the points again and moved the
 exact codes by at most 0.002 LSB over four frames, but that run stopped on

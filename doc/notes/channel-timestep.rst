@@ -16,7 +16,8 @@ not all of them.
 =======
 
 The cause is narrowed but not found. The held point at tt, 1.08 V, 0 C and
-trim 18 was rerun with only the comparator nodes saved. The last accepted
+trim 18 was rerun on the schematic (commit fb7d612, no mismatch) with the
+comparator nodes saved. The last accepted
 point lies at 79.1503 us, exactly where the strobe's bridge ramp starts
 (falling clock edge plus the 100 ps delays of the oscillator, the inverter
 and the AND gate). vint was 38 mV below vth there, so the decision itself
@@ -26,7 +27,7 @@ counted 12680 rejected against 43912 accepted time points.
 
 A linear wire load was then put on every comparator and integrator node
 that had none (18 and 20 nodes, 0.5 to 2 fF) and on the five control wires
-into the macro (5 fF). The same held point then stopped at 49.9503 us, again
+into the macro (5 fF, commit 48e0c67). The same held point then stopped at 49.9503 us, again
 at a strobe ramp start, so a missing wire load in those two blocks is not
 the cause. The held point at 1.08 V and 70 C completed its 90 us with the
 loads. Many conveyor nodes still carry no linear capacitance.
