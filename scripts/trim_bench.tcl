@@ -111,7 +111,7 @@ proc bench::readout {code} {
     }
     set next_start [expr {[dict get $last start] + $frame * $period}]
     lappend probes_log [list $code [dict get $last code] [dict get $last exact]]
-    return [dict get $last exact]
+    return [format %.4f [dict get $last exact]]
 }
 
 # ------------------------------------------------------------------------------
