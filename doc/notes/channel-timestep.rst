@@ -32,6 +32,11 @@ at a strobe ramp start, so a missing wire load in those two blocks is not
 the cause. The held point at 1.08 V and 70 C completed its 90 us with the
 loads. Many conveyor nodes still carry no linear capacitance.
 
+The control bridges were then given 1 ns ramps instead of 0.3 ns, with the
+loads in place and a 50 ns maximum step. The same held point stopped at
+48.9503 us, once more where the strobe ramp starts, so the speed of the
+bridge edge is not the cause either.
+
 The same collapse appears without any XSPICE model. The kit-cell logic
 alone, run from a supply ramp with a 10 ns maximum step, stops at 37.3 ns
 with "trouble with node rst_n" whether the reset pin is fed through 1 kOhm,
