@@ -40,11 +40,15 @@ bridge edge is not the cause either.
 The same collapse appears without any XSPICE model. The kit-cell logic
 alone, run from a supply ramp with a 10 ns maximum step, stops at 37.3 ns
 with "trouble with node rst_n" whether the reset pin is fed through 1 kOhm,
-100 Ohm or 1 Ohm, and with 50 fF on rst_n. With a 6 ns maximum step the same
-deck passed that point. The collapse therefore depends on the sequence of
-time steps that reaches a fast edge, not on the load or the drive of one
-node, which also explains why only some runs stop and why each change to a
-deck moves the stop to another strobe.
+100 Ohm or 1 Ohm, and with 50 fF on rst_n. The 1 Ohm deck with a 6 ns
+maximum step passed that point. With a constant supply, as in the power
+bench, the kit-cell logic stopped at 0.9506 us, 0.59 ns into a falling clock
+edge, with trouble at node vdd, which is fed through 0.5 Ohm. The node that
+ngspice names is therefore not a weakly tied one, and the collapse depends
+on the sequence of time steps that reaches a fast edge. That also explains
+why only some runs stop and why each change to a deck moves the stop to
+another strobe. Every stop seen so far lies within 0.6 ns of a falling clock
+edge, where many devices switch at once.
 
 3 Fix
 =====
