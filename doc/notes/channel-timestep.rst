@@ -53,6 +53,14 @@ edge, where many devices switch at once.
 3 Fix
 =====
 
-None yet. The wire loads stay because every node of a circuit that is not
-drawn gets one. The trimmed gain row and the ripple row stay open in
-signoff/pending while held points and the rippled run can stop.
+No fix lands in the comparator, the integrator or the benches. The wire
+loads stay, because every node of a circuit that is not drawn gets one.
+
+A copy of the netlist with a 1 fF load on each of the 26 conveyor nodes and
+20 bias nodes that still had none was then run at the same held point
+(tt, 1.08 V, 0 C, trim 18, 50 ns maximum step). It completed its 90 us with
+exact codes of 91.229, 91.289 and 91.284. That is one run, so it shows no
+more than that the unloaded conveyor and bias nodes are the next suspects.
+The conveyor gets its extracted capacitance once it is drawn, and the bias
+needs its own wire loads. Until then the trimmed gain row and the ripple
+row stay open in signoff/pending.
