@@ -47,8 +47,7 @@ edge, with trouble at node vdd, which is fed through 0.5 Ohm. The node that
 ngspice names is therefore not a weakly tied one, and the collapse depends
 on the sequence of time steps that reaches a fast edge. That also explains
 why only some runs stop and why each change to a deck moves the stop to
-another strobe. Every stop seen so far lies within 0.6 ns of a falling clock
-edge, where many devices switch at once.
+another strobe.
 
 3 Fix
 =====
@@ -57,10 +56,12 @@ No fix lands in the comparator, the integrator or the benches. The wire
 loads stay, because every node of a circuit that is not drawn gets one.
 
 A copy of the netlist with a 1 fF load on each of the 26 conveyor nodes and
-20 bias nodes that still had none was then run at the same held point
-(tt, 1.08 V, 0 C, trim 18, 50 ns maximum step). It completed its 90 us with
-exact codes of 91.229, 91.289 and 91.284. That is one run, so it shows no
-more than that the unloaded conveyor and bias nodes are the next suspects.
-The conveyor gets its extracted capacitance once it is drawn, and the bias
-needs its own wire loads. Until then the trimmed gain row and the ripple
-row stay open in signoff/pending.
+20 bias nodes that still had none was then run at the held points (tt,
+trim 18, 50 ns maximum step). At 1.08 V and 0 C it completed its 90 us with
+exact codes of 91.229, 91.289 and 91.284, but at 1.32 V and 0 C it stopped
+at 19.0003 us, where the bridge ramps of a rising clock edge start. Loads on
+every node therefore do not cure it either. Every stop seen in the channel
+lies at the start of a bridge ramp, and every stop of the kit-cell logic
+within 0.6 ns of a clock edge, so the collapse follows fast edges that
+reach many devices at once. The trimmed gain row and the ripple row stay
+open in signoff/pending.
