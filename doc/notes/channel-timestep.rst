@@ -59,9 +59,10 @@ A copy of the netlist with a 1 fF load on each of the 26 conveyor nodes and
 20 bias nodes that still had none was then run at the held points (tt,
 trim 18, 50 ns maximum step). At 1.08 V and 0 C it completed its 90 us with
 exact codes of 91.229, 91.289 and 91.284, but at 1.32 V and 0 C it stopped
-at 19.0003 us, where the bridge ramps of a rising clock edge start. Loads on
-every node therefore do not cure it either. Every stop seen in the channel
-lies at the start of a bridge ramp, and every stop of the kit-cell logic
+at 19.0003 us, where the strobe's falling ramp starts after a rising clock
+edge. Loads on every node therefore do not cure it either. Every stop seen
+in the channel lies at the start of a strobe ramp, and every stop of the
+kit-cell logic
 within 0.6 ns of a clock edge, so the collapse follows fast edges that
 reach many devices at once. The trimmed gain row and the ripple row stay
 open in signoff/pending.
