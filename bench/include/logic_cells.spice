@@ -8,5 +8,5 @@ Rclk  clk_src clk 50
 Xctrl clk rst_n trim0 trim1 trim2 trim3 trim4 cmp
 + l_int_en l_dem l_ref_pos l_ref_neg l_strobe
 + c0 c1 c2 c3 c4 c5 c6 c7 valid ovr vdd 0 linredox_ctrl_cells
-* the kit cells come with the including deck
+* the kit cells come with frontend.spice
 .include $ROOT/build/logic/linredox_ctrl_cells.spice
