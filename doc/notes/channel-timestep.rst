@@ -29,7 +29,10 @@ A linear wire load was then put on every comparator and integrator node
 that had none (18 and 20 nodes, 0.5 to 2 fF) and on the five control wires
 into the macro (5 fF, commit 48e0c67). The same held point then stopped at 49.9503 us, again
 at a strobe ramp start, so a missing wire load in those two blocks is not
-the cause. The held point at 1.08 V and 70 C completed its 90 us with the
+the cause. This run repeats exactly. A rerun stopped at the same 49.9503 us,
+and its event history shows clean transitions there (d_clk falls at
+49.9500 us, d_strobe rises 0.3 ns later, no unknown state on any control
+output), so it is a deterministic case for the next attempt. The held point at 1.08 V and 70 C completed its 90 us with the
 loads. Many conveyor nodes still carry no linear capacitance.
 
 The control bridges were then given 1 ns ramps instead of 0.3 ns, with the
