@@ -32,7 +32,10 @@ at a strobe ramp start, so a missing wire load in those two blocks is not
 the cause. This run repeats exactly. A rerun stopped at the same 49.9503 us,
 and its event history shows clean transitions there (d_clk falls at
 49.9500 us, d_strobe rises 0.3 ns later, no unknown state on any control
-output), so it is a deterministic case for the next attempt. The held point at 1.08 V and 70 C completed its 90 us with the
+output), so it is a deterministic case for the next attempt. The same deck
+with itl4 raised from 10 to 100 stopped at the same time with the same
+29316 accepted and 8603 rejected points, so the failing Newton runs do not
+end on the iteration limit. The held point at 1.08 V and 70 C completed its 90 us with the
 loads. Many conveyor nodes still carry no linear capacitance.
 
 The control bridges were then given 1 ns ramps instead of 0.3 ns, with the
