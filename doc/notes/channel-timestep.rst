@@ -35,7 +35,9 @@ and its event history shows clean transitions there (d_clk falls at
 output), so it is a deterministic case for the next attempt. The same deck
 with itl4 raised from 10 to 100 stopped at the same time with the same
 29316 accepted and 8603 rejected points, so the failing Newton runs do not
-end on the iteration limit. The held point at 1.08 V and 70 C completed its 90 us with the
+end on the iteration limit. With gear integration instead of trapezoidal
+the deck passed 49.9503 us but stopped at 80.4003 us, again at a strobe
+ramp start, after 62557 accepted and 20240 rejected points. The held point at 1.08 V and 70 C completed its 90 us with the
 loads. Many conveyor nodes still carry no linear capacitance.
 
 The control bridges were then given 1 ns ramps instead of 0.3 ns, with the
