@@ -17,28 +17,30 @@ not all of them.
 
 The cause is narrowed but not found. The held point at tt, 1.08 V, 0 C and
 trim 18 was rerun on the schematic (commit fb7d612, no mismatch) with the
-comparator nodes saved. The last accepted
-point lies at 79.1503 us, exactly where the strobe's bridge ramp starts
-(falling clock edge plus the 100 ps delays of the oscillator, the inverter
-and the AND gate). vint was 38 mV below vth there, so the decision itself
-was not marginal. Every later attempt failed Newton, the step fell by 8
-each time down to the minimum of 1e-19 s, and no node was named. The run
-counted 12680 rejected against 43912 accepted time points.
+comparator nodes saved. The last accepted point lies at 79.1503 us, exactly
+where the strobe's bridge ramp starts (falling clock edge plus the 100 ps
+delays of the oscillator, the inverter and the AND gate). vint was 38 mV
+below vth there, so the decision itself was not marginal. Every later
+attempt failed Newton, the step fell by 8 each time down to the minimum of
+1e-19 s, and no node was named. The run counted 12680 rejected against 43912
+accepted time points.
 
-A linear wire load was then put on every comparator and integrator node
-that had none (18 and 20 nodes, 0.5 to 2 fF) and on the five control wires
-into the macro (5 fF, commit 48e0c67). The same held point then stopped at 49.9503 us, again
-at a strobe ramp start, so a missing wire load in those two blocks is not
-the cause. This run repeats exactly. A rerun stopped at the same 49.9503 us,
-and its event history shows clean transitions there (d_clk falls at
-49.9500 us, d_strobe rises 0.3 ns later, no unknown state on any control
-output), so it is a deterministic case for the next attempt. The same deck
-with itl4 raised from 10 to 100 stopped at the same time with the same
-29316 accepted and 8603 rejected points, so the failing Newton runs do not
-end on the iteration limit. With gear integration instead of trapezoidal
-the deck passed 49.9503 us but stopped at 80.4003 us, again at a strobe
-ramp start, after 62557 accepted and 20240 rejected points. The held point at 1.08 V and 70 C completed its 90 us with the
-loads. Many conveyor nodes still carry no linear capacitance.
+A linear wire load was then put on every comparator and integrator node that
+had none (18 and 20 nodes, 0.5 to 2 fF) and on the five control wires into
+the macro (5 fF, commit 48e0c67). The same held point then stopped at
+49.9503 us, again at a strobe ramp start, so a missing wire load in those
+two blocks is not the cause. This run repeats exactly. A rerun stopped at
+the same 49.9503 us, and its event history shows clean transitions there
+(d_clk falls at 49.9500 us, d_strobe rises 0.3 ns later, no unknown state on
+any control output), so it is a deterministic case for the next attempt. The
+same deck with itl4 raised from 10 to 100 stopped at the same time with the
+same 29316 accepted and 8603 rejected points, so the failing Newton runs do
+not end on the iteration limit. With gear integration instead of trapezoidal
+the deck passed 49.9503 us but stopped at 80.4003 us, again at a strobe ramp
+start, after 62557 accepted and 20240 rejected points.
+
+The held point at 1.08 V and 70 C completed its 90 us with the loads. Many
+conveyor nodes still carry no linear capacitance.
 
 The control bridges were then given 1 ns ramps instead of 0.3 ns, with the
 loads in place and a 50 ns maximum step. The same held point stopped at
@@ -49,13 +51,13 @@ The same collapse appears without any XSPICE model. The kit-cell logic
 alone, run from a supply ramp with a 10 ns maximum step, stops at 37.3 ns
 with "trouble with node rst_n" whether the reset pin is fed through 1 kOhm,
 100 Ohm or 1 Ohm, and with 50 fF on rst_n. The 1 Ohm deck with a 6 ns
-maximum step passed that point. With a constant supply, as in the power
-bench, the kit-cell logic stopped at 0.9506 us, 0.59 ns into a falling clock
-edge, with trouble at node vdd, which is fed through 0.5 Ohm. The node that
-ngspice names is therefore not a weakly tied one, and the collapse depends
-on the sequence of time steps that reaches a fast edge. That also explains
-why only some runs stop and why each change to a deck moves the stop to
-another strobe.
+maximum step passed that point. With a constant supply, as it would run
+beside the channel for the power row, the kit-cell logic stopped at 0.9506
+us, 0.59 ns into a falling clock edge, with trouble at node vdd, which is
+fed through 0.5 Ohm. The node that ngspice names is therefore not a weakly
+tied one, and the collapse depends on the sequence of time steps that
+reaches a fast edge. That also explains why only some runs stop and why each
+change to a deck moves the stop to another strobe.
 
 3 Fix
 =====
@@ -64,13 +66,12 @@ No fix lands in the comparator, the integrator or the benches. The wire
 loads stay, because every node of a circuit that is not drawn gets one.
 
 A copy of the netlist with a 1 fF load on each of the 26 conveyor nodes and
-20 bias nodes that still had none was then run at the held points (tt,
-trim 18, 50 ns maximum step). At 1.08 V and 0 C it completed its 90 us with
-exact codes of 91.229, 91.289 and 91.284, but at 1.32 V and 0 C it stopped
-at 19.0003 us, where the strobe's falling ramp starts after a rising clock
+20 bias nodes that still had none was then run at the held points (tt, trim
+18, 50 ns maximum step). At 1.08 V and 0 C it completed its 90 us with exact
+codes of 91.229, 91.289 and 91.284, but at 1.32 V and 0 C it stopped at
+19.0003 us, where the strobe's falling ramp starts after a rising clock
 edge. Loads on every node therefore do not cure it either. Every stop seen
 in the channel lies at the start of a strobe ramp, and every stop of the
-kit-cell logic
-within 0.6 ns of a clock edge, so the collapse follows fast edges that
-reach many devices at once. The trimmed gain row and the ripple row stay
-open in signoff/pending.
+kit-cell logic within 0.6 ns of a clock edge, so the collapse follows fast
+edges that reach many devices at once. The trimmed gain row and the ripple
+row stay open in signoff/pending.
