@@ -113,3 +113,99 @@ names the pending row that keeps it open.
        transistor runs.
      - unit tests of the search on dithered integer codes; a run of the
        script on the model stays open with the model
+
+2 Review of the first cut
+=========================
+
+The first channel that converted at every corner was read as netlists,
+benches, scripts and a whole-circuit waveform, and a few benches were rerun
+with changed stimuli. The table gives each case, its fix and the run that
+covers it. Where a fix is not complete, the row names the pending item that
+keeps it open.
+
+.. list-table:: Cases of the first cut, fixes and covering runs
+   :header-rows: 1
+   :widths: 6 30 8 34 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FC-1
+     - The block benches fed the conveyor from ideal 1 uA sources and the
+       integrator from an ideal 250 nA, so the bias generator's spread,
+       mismatch and noise never reached the rows. At fast the copy error at
+       1 nA rose from about 4 pA to 12 to 17 pA with the real bias.
+     - blocker
+     - Every block bench includes the bias block at transistor level,
+       loaded by replicas of the integrator and comparator bias inputs
+       (bench/include/bias_feed.spice). No ideal bias source is left in a
+       row's bench.
+     - copy, we, loop, loops, asym and noise benches at every corner and
+       over their samples
+   * - FC-2
+     - copy_error_1n read 53.9 pA at fast (sample 5) against 50 pA, and the
+       real bias raised it to 50.8 pA.
+     - major
+     - The error was split into its terms by the copy bench. The largest was
+       the random offset of the NMOS output regulator, set by its load
+       stacks, which are now four times longer (0.49 mV sigma against
+       0.68 mV). The rest is DEM settling at xn.
+     - copy bench (error terms printed beside the row); note on the copy
+       error at fast
+   * - FC-3
+     - WE moved 8.5 to 21 uV per 50 mV supply step, and the code shifted
+       2 LSB under ripple at slow and fast.
+     - major
+     - Each supply path was stepped on its own. The battery's NMOS was made
+       small and its PMOS large, because the NMOS gate-drain capacitance
+       coupled VDD onto gn; the PMOS regulator's capacitor returns to VDD;
+       the vth unit is cascoded. WE now moves 1.8 to 3.6 uV per step.
+     - supply bench (per-path WE step and charge), ripple bench
+   * - FC-4
+     - Whole-circuit runs stopped on 'timestep too small' at strobe ramps,
+       so the trimmed gain had no figure.
+     - major
+     - Wire loads on every comparator and integrator node and a 50 ns
+       maximum step; the cause is recorded as far as it is known in the
+       note on stalled time steps.
+     - trim and ripple benches
+   * - FC-5
+     - The power row printed no total with the logic.
+     - major
+     - A command bench runs the channel with the gates and the kit-cell
+       logic alone on the same cmp, and adds the shares.
+     - power bench
+   * - FC-6
+     - The start-up bench judged settling against the last value of its own
+       run, so a core that never starts passed.
+     - major
+     - The bench solves the working point from a forced start and judges
+       every output against it and against a window of the corner spread
+       and mismatch. Two deliberate-bug patches (a dead start-up and a
+       halved resistor) give the known answers.
+     - startup bench over 16 samples at every corner; unit test
+       startup.test
+   * - FC-7
+     - The production-trim script took readouts in other number notations
+       and non-numeric doubles, and returned a trim code for answers beyond
+       the range and for readouts that ignore the trim pins.
+     - major
+     - Readouts must be plain decimals and code records plain integers, an
+       answer beyond either end stops the search, and every pair of probes
+       must move by 0.5 to 1.5 nominal steps per trim code. Answers at
+       TRIM 0 and TRIM 31 still converge.
+     - unit test trim.test (29 cases, both ends, both pin orders)
+   * - FC-8
+     - The missed stretch figure input_noise was not listed.
+     - minor
+     - It is listed in signoff/pending with its figure.
+     - noise bench
+   * - FC-9
+     - local_loop_phase_margin was 50.4 degrees at slow against 45, before
+       any layout capacitance.
+     - minor
+     - The regulators' compensation was resized, and the vdump buffer load
+       raised to 15 pF.
+     - loops bench on the extracted conveyor
