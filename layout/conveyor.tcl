@@ -28,8 +28,8 @@ set devices {
     XNsinkL   n     foldl     foldl     VSS       VSS       4      4     4
     XNsinkR   n     foldr     foldl     VSS       VSS       4      4     4
 
-    XNbat     n     VDD       gn        mid       VSS       100    1     10
-    XPbat     p     gp        gp        mid       mid       50     1     5
+    XNbat     n     VDD       gn        mid       VSS       25     1     5
+    XPbat     p     gp        gp        mid       mid       250    1     25
     XNsinkB   n     gp        ibn_conv  VSS       VSS       0.5    2     1
     XMn       n     xp        gn        we        VSS       5      1     1
     XMp       p     xn        gp        we        we        40     1     4
@@ -47,15 +47,15 @@ set devices {
 
     XPa2t     p     a2t       ibp_conv  VDD       VDD       1      10    1
     XPa2d     p     a2d       xn        a2t       a2t       6      10    2
-    XPa2o     p     cn2       dn2       a2t       a2t       6.25   10    {3.12 3.13}
-    XNa2d1    n     a2d       a2d       a2d1      VSS       3      10    1
-    XNa2d2    n     a2d1      a2d       a2d2      VSS       3      10    1
-    XNa2d3    n     a2d2      a2d       a2d3      VSS       3      10    1
-    XNa2d4    n     a2d3      a2d       VSS       VSS       3      10    1
-    XNa2o1    n     cn2       a2d       a2o1      VSS       3      10    1
-    XNa2o2    n     a2o1      a2d       a2o2      VSS       3      10    1
-    XNa2o3    n     a2o2      a2d       a2o3      VSS       3      10    1
-    XNa2o4    n     a2o3      a2d       VSS       VSS       3      10    1
+    XPa2o     p     cn2       dn2       a2t       a2t       5.8    10    2
+    XNa2d1    n     a2d       a2d       a2d1      VSS       3      40    1
+    XNa2d2    n     a2d1      a2d       a2d2      VSS       3      40    1
+    XNa2d3    n     a2d2      a2d       a2d3      VSS       3      40    1
+    XNa2d4    n     a2d3      a2d       VSS       VSS       3      40    1
+    XNa2o1    n     cn2       a2d       a2o1      VSS       3      40    1
+    XNa2o2    n     a2o1      a2d       a2o2      VSS       3      40    1
+    XNa2o3    n     a2o2      a2d       a2o3      VSS       3      40    1
+    XNa2o4    n     a2o3      a2d       VSS       VSS       3      40    1
     XNcas2    n     iout      cn2       dn2       VSS       4      0.5   1
 
     XPmirC    p     pc        xp        VDD       VDD       20     4     4
@@ -89,8 +89,8 @@ set devices {
 set capacitors {
     XCgn      gn        VSS       14     14
     XCgp      gp        VSS       10     10
-    XCn2      cn2       VSS       20     20
-    XCp2      a3o       VSS       20     20
+    XCn2      cn2       VSS       22     22
+    XCp2      a3o       VDD       26     26
 }
 
 # ==============================================================================
@@ -107,10 +107,10 @@ set arrays {
     mirAb     {XNmirA1 XNmirA2 XNmirA3 -}
     sw_n      {XSna1 XSna2 XSnb2 XSnb1}
 
-    a2d_top   {- XNa2d1 XNa2d2}
-    a2o_top   {XNa2o2 XNa2o1 -}
-    a2o_bot   {- XNa2o3 XNa2o4}
-    a2d_bot   {XNa2d4 XNa2d3 -}
+    a2d_top   {XNa2d1 XNa2d2}
+    a2o_top   {XNa2o2 XNa2o1}
+    a2o_bot   {XNa2o3 XNa2o4}
+    a2d_bot   {XNa2d4 XNa2d3}
     a2t       {XPa2t}
     a2_da     {- XPa2d}
     a2_oa     {XPa2o}
@@ -142,8 +142,11 @@ set arrays {
     ncasr     {XNcasR}
     sink      {- XNsinkL XNsinkL XNsinkR XNsinkR XNsinkR XNsinkR XNsinkL XNsinkL -}
 
-    nbat      {XNbat XNbat XNbat XNbat XNbat XNbat XNbat XNbat XNbat XNbat}
-    pbat      {XPbat XPbat XPbat XPbat XPbat}
+    nbat      {XNbat XNbat XNbat XNbat XNbat}
+    pbat_low  {XPbat XPbat XPbat XPbat XPbat XPbat XPbat XPbat XPbat XPbat
+               XPbat XPbat XPbat}
+    pbat_high {XPbat XPbat XPbat XPbat XPbat XPbat XPbat XPbat XPbat XPbat
+               XPbat XPbat}
     sinkb     {XNsinkB}
     mn        {XMn}
     mp        {XMp XMp XMp XMp}
@@ -163,13 +166,15 @@ set arrays {
 # Rows from the bottom up. Each segment is a rail net and its arrays, and a
 # PMOS segment gets its own n-well tied to that rail.
 set floorplan {
-    {{VSS  a2d_top a2o_top}}
-    {{VSS  a2o_bot a2d_bot sinkb nbias vcp_n}}
+    {{VSS  a2d_top}}
+    {{VSS  a2o_top}}
+    {{VSS  a2o_bot nbias}}
+    {{VSS  a2d_bot sinkb vcp_n}}
     {{a2t  a2_da a2_oa a2_ob a2_db} {VDD a2t vcp_p}}
     {{VSS  mirAa mirBa}}
     {{VSS  mirBb mirAb}}
-    {{VSS  sw_n inv_n pass_n inv3_n mn cas2 sink ncas ncasr nbat}}
-    {{VDD  sw_p inv_p pass_p inv3_p pbias pcas2 pcas pcasr} {tail inpair} {mid pbat} {we mp}}
+    {{VSS  sw_n inv_n pass_n inv3_n mn cas2 sink ncas ncasr nbat} {mid pbat_low}}
+    {{VDD  sw_p inv_p pass_p inv3_p pbias pcas2 pcas pcasr} {tail inpair} {mid pbat_high} {we mp}}
     {{VSS  a3_pair a3t f3s f3}}
     {{VDD  mir_p tail}}
     {{VDD  a3_load top}}
@@ -925,11 +930,18 @@ for {set c 0} {$c <= $row_count} {incr c} {
 
 # Capacitors are stacked in the column in the order of their tracks, each
 # centred on its track where its neighbours and the block's edges leave room.
+# Those on VDD go above those on VSS, because their bottom plates reach the
+# two supplies by Metal5 buses in one column, VSS from below and VDD from
+# above.
 set order {}
-foreach {name top bottom w l} $capacitors {
-    lappend order [list $name $top $bottom $w $l $track_y($cap_channel($name),$top)]
+foreach bus {VSS VDD} {
+    set group {}
+    foreach {name top bottom w l} $capacitors {
+        if {$bottom ni {VSS VDD}} {fail "$name: bottom plate on $bottom, not on a supply"}
+        if {$bottom eq $bus} {lappend group [list $name $top $bottom $w $l $track_y($cap_channel($name),$top)]}
+    }
+    lappend order {*}[lsort -real -index 5 $group]
 }
-set order [lsort -real -index 5 $order]
 set widest 0.0
 set below 1.0
 foreach item $order {
@@ -946,7 +958,8 @@ foreach item [lreverse $order] {
 }
 if {$above < -1.0} {fail "the capacitors do not fit beside the rows"}
 set bus_x [expr {$plate_x + $widest + 1.6}]
-set cap_y 1.0
+set tab(VSS) {}
+set tab(VDD) {}
 foreach item $order {
     lassign $item name top bottom w l ty
     set x $cap_lane($name)
@@ -969,18 +982,36 @@ foreach item $order {
     rect metal6 [expr {$x + 0.5}] [expr {$py - 0.82}] [expr {$cx - $w / 2.0 + 0.4}] [expr {$py + 0.82}]
 
     # bottom plate: Metal5 tab to the bus
-    rect metal5 [expr {$cx + $w / 2.0}] [expr {$cy - $l / 2.0 - 0.6}] [expr {$bus_x + 2.0}] [expr {$cy + $l / 2.0 + 0.6}]
-    set cap_y [expr {$cy + $l / 2.0 + 2.0}]
+    set y1 [expr {$cy - $l / 2.0 - 0.6}]
+    set y2 [expr {$cy + $l / 2.0 + 0.6}]
+    rect metal5 [expr {$cx + $w / 2.0}] $y1 [expr {$bus_x + 2.0}] $y2
+    lappend tab($bottom) $y1 $y2
 }
 
-# bus down to the VSS spine on Metal3, inside the first row
-set strap_y [expr {$base(0) + 0.5 * [lindex $heights 0]}]
-rect metal5 $bus_x 0.5 [expr {$bus_x + 2.0}] [expr {$cap_y - 1.4}]
-rect metal4 $bus_x 0.5 [expr {$bus_x + 2.0}] [expr {$strap_y + 1.0}]
-rect via4 [expr {$bus_x + 0.2}] 0.7 [expr {$bus_x + 1.8}] [expr {$strap_y + 0.8}]
-rect via3 [expr {$bus_x + 0.2}] [expr {$strap_y - 0.3}] [expr {$bus_x + 1.8}] [expr {$strap_y + 0.3}]
-rect metal3 [lindex $spine(VSS,right) 0] [expr {$strap_y - 0.5}] [expr {$bus_x + 2.0}] [expr {$strap_y + 0.5}]
-rect via2 [expr {[lindex $spine(VSS,right) 0] + 0.2}] [expr {$strap_y - 0.3}] [expr {[lindex $spine(VSS,right) 1] - 0.2}] [expr {$strap_y + 0.3}]
+# buses to the spines on Metal3, VSS inside the first row, VDD inside the last
+proc bus_strap {net strap_y y1 y2} {
+    global bus_x spine
+    rect metal5 $bus_x $y1 [expr {$bus_x + 2.0}] $y2
+    rect metal4 $bus_x [expr {$strap_y - 1.0}] [expr {$bus_x + 2.0}] [expr {$strap_y + 1.0}]
+    rect via4 [expr {$bus_x + 0.2}] [expr {$strap_y - 0.8}] [expr {$bus_x + 1.8}] [expr {$strap_y + 0.8}]
+    rect via3 [expr {$bus_x + 0.2}] [expr {$strap_y - 0.3}] [expr {$bus_x + 1.8}] [expr {$strap_y + 0.3}]
+    rect metal3 [lindex $spine($net,right) 0] [expr {$strap_y - 0.5}] [expr {$bus_x + 2.0}] [expr {$strap_y + 0.5}]
+    rect via2 [expr {[lindex $spine($net,right) 0] + 0.2}] [expr {$strap_y - 0.3}] [expr {[lindex $spine($net,right) 1] - 0.2}] [expr {$strap_y + 0.3}]
+}
+set last [expr {$row_count - 1}]
+set strap(VSS) [expr {$base(0) + 0.5 * [lindex $heights 0]}]
+set strap(VDD) [expr {$base($last) + 0.5 * [lindex $heights $last]}]
+if {[llength $tab(VSS)] && [llength $tab(VDD)]} {
+    if {[lindex $tab(VDD) 0] < [tcl::mathfunc::max {*}$tab(VSS)] + 0.6} {fail "the VDD bottom plates overlap the VSS bus"}
+    if {[tcl::mathfunc::max {*}$tab(VSS)] > $strap(VDD) - 1.6} {fail "the VSS bus reaches the VDD strap"}
+    if {[lindex $tab(VDD) 0] < $strap(VSS) + 1.6} {fail "the VDD bus reaches the VSS strap"}
+}
+if {[llength $tab(VSS)]} {
+    bus_strap VSS $strap(VSS) [expr {min(0.5, $strap(VSS) - 1.0)}] [tcl::mathfunc::max {*}$tab(VSS)]
+}
+if {[llength $tab(VDD)]} {
+    bus_strap VDD $strap(VDD) [tcl::mathfunc::min {*}$tab(VDD)] [expr {max([tcl::mathfunc::max {*}$tab(VDD)], $strap(VDD) + 1.0)}]
+}
 
 # ==============================================================================
 # Ports
