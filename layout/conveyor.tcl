@@ -183,6 +183,11 @@ set floorplan {
 # Ports are labelled on the lowest track or the left spine of their net.
 set ports {VDD VSS we vcmd iout dem ibp_conv ibn_conv}
 
+# Inner nets that the testbenches probe keep their names in the extracted
+# netlist only when labelled in the top cell. They are labelled on a track
+# between its vias, with no metal added.
+set probes {xn dn2 xp dp2 gn gp cn2 a3o}
+
 # The DEM phases swing the full supply. A femtofarad more from demt than
 # from demb onto a mirror drain moves the copy by tens of picoamperes, and
 # so do a few femtofarads from a mirror drain to any node but its own
@@ -1033,6 +1038,39 @@ foreach net $ports {
     set y $track_y($c,$net)
     rect metal3 [expr {$x - 0.8}] [expr {$y - 0.15}] $x [expr {$y + 0.15}]
     port_label $net metal3 [expr {$x - 0.7}] [expr {$y - 0.1}] [expr {$x - 0.5}] [expr {$y + 0.1}]
+}
+
+# inner nets, at the first free place on their lowest possible track
+foreach net $probes {
+    set placed ""
+    for {set c 0} {$c <= $row_count && $placed eq ""} {incr c} {
+        if {![info exists track_y($c,$net)]} {continue}
+        set vias {}
+        foreach stub $stubs {
+            if {[lindex $stub 1] eq $net && [channel_of $stub] == $c} {lappend vias [lindex $stub 2]}
+        }
+        foreach item $rail_points {
+            if {[lindex $item 1] eq $net && [lindex $item 0] == $c} {lappend vias [lindex $item 2]}
+        }
+        foreach item $risers {
+            if {[lindex $item 0] eq $net && $c in [lindex $item 4]} {lappend vias [lindex $item 1]}
+        }
+        foreach {name top bottom w l} $capacitors {
+            if {$top eq $net && $cap_channel($name) == $c} {lappend vias $cap_lane($name)}
+        }
+        lassign $extent($c,$net) x1 x2
+        if {$x2 - $x1 < 0.6} {set x2 [expr {$x1 + 0.6}]}
+        for {set x $x1} {$x <= $x2 && $placed eq ""} {set x [expr {$x + 0.05}]} {
+            set free 1
+            foreach via $vias {
+                if {abs($via - $x) < 0.3} {set free 0; break}
+            }
+            if {$free} {set placed [list $x $track_y($c,$net)]}
+        }
+    }
+    if {$placed eq ""} {fail "no free place on a track of $net for its label"}
+    lassign $placed x y
+    port_label $net metal3 [expr {$x - 0.05}] [expr {$y - 0.05}] [expr {$x + 0.05}] [expr {$y + 0.05}]
 }
 
 # ==============================================================================
