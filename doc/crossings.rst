@@ -92,3 +92,44 @@ still took their bias from ideal sources.
      - 6.13 us
      - 2.62 us
      - 6.57 us
+
+The second run was `signoff run signoff/crossings.toml --only lock,spec`
+after the conveyor, bias and comparator changes and the redrawn conveyor
+(merge of the layout update, the benches fed from the bias block). Every
+row was met. The report labels the figures as schematic.
+
+.. list-table:: Second run, worst over the four corners
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Corner
+   * - WE error at 0 nA
+     - +/-4 mV
+     - -0.068 mV
+     - fast_hot_wcs
+   * - gp headroom at +50 nA, WE 0.4 V
+     - 0.1 V
+     - 0.113 V
+     - slow_cold_bcs
+   * - gn headroom at -50 nA, WE 0.6 V
+     - 0.15 V
+     - 0.211 V
+     - slow_cold_bcs
+   * - gain asymmetry
+     - 3 %
+     - 0.52 %
+     - slow_cold_bcs
+   * - comparator wrong decisions
+     - 0
+     - 0
+     - all
+   * - comparator delay
+     - 20 ns
+     - 1.82 ns
+     - slow_cold_bcs
+   * - bias settle time
+     - 100 us
+     - 8.03 us
+     - tt
