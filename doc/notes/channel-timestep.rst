@@ -75,3 +75,56 @@ in the channel lies at the start of a strobe ramp, and every stop of the
 kit-cell logic within 0.6 ns of a clock edge, so the collapse follows fast
 edges that reach many devices at once. The trimmed gain row and the ripple
 row stay open in signoff/pending.
+
+4 Stops on the extracted conveyor
+=================================
+
+With the extracted conveyor in every bench (commit eadbfc5), the stops
+became frequent enough to take the figures of two rows that had been met.
+In `signoff run signoff/linredox.toml --only spec` the conversion deck
+stopped at the slow corner (15.25 us) and at the fast corner (103.85 us),
+and the sequence deck at 44.65 us, all with trapezoidal integration and a
+50 ns maximum step.
+
+The conversion deck at the slow corner with a 10 ns maximum step stops at
+44.1503 us, and it does so exactly and every time, so it served as the case
+for the following runs. A dump of the event nodes shows d_clk falling at
+44150.0 ns and d_strobe rising at 44150.3 ns. The last accepted time point
+is that event time, where l_strobe is still at 0 V and no node of the channel
+moves faster than 0.1 V/us. Every step from there fails Newton, down to the
+minimum step, and ngspice names no node or instance. The table lists what
+was changed in that case and where the run then stopped.
+
+=========================================================  ===============
+change to the case                                         stop
+=========================================================  ===============
+none                                                       44.1503 us
+tran stop time 46 us instead of 150 us                     44.1503 us
+no rshunt                                                  44.1503 us
+adc_bridge delays of 150 ps instead of 10 ps               44.1503 us
+KLU instead of Sparse 1.3                                  44.1503 us
+pivrel of 1e-2                                             44.1503 us
+itl4 of 50 and abstol of 1e-13                             44.1503 us
+maxevtiter of 1000                                         44.1503 us
+autopartial on the code models                             44.1503 us
+one dac_bridge for each control output                     44.1503 us
+no observation bridges on the code outputs                 44.1503 us
+1 kOhm between each dac_bridge and its kit buffer          44.2003 us
+dac_bridge ramps of 1 ns instead of 0.3 ns                 16.3003 us
+trapezoidal damping xmu of 0.4                             16.3003 us
+gear integration                                           none to 46 us
+=========================================================  ===============
+
+The failure therefore does not depend on the linear solver, the iteration
+limit, the shunts or the drive of the kit buffer. It sits at the time point
+where a dac_bridge takes a new input, and the step after it fails whatever
+its length. The resistor between bridge and buffer rules out the edge at
+the buffer's input. The stop is deterministic for a given netlist and deck
+but moves with any change to either, which is why it appeared at different
+strobes and corners as the circuit changed.
+
+Gear integration passed that strobe but is not free of the stop either. Of
+the conversion decks at tt, slow and fast with gear, those with a 10 ns
+maximum step all completed their 150 us, while the slow one with a 50 ns
+step stopped at 101.85 us and the sequence deck with a 50 ns step at
+86.85 us.
