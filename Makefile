@@ -73,9 +73,21 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# The open items are printed whatever the verdict.
+# The configurations run side by side, each into its own log, which is
+# printed whole when all have ended. The open items are printed whatever the
+# verdict.
 check: test
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; \
+	@mkdir -p build/check; rm -f build/check/*.status build/check/*.log; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    ( signoff run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status ) & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    cat build/check/$$name.log; \
+	    code=$$(cat build/check/$$name.status 2>/dev/null || echo 1); \
+	    [ "$$code" = 0 ] || status=$$code; \
+	done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # ------------------------------------------------------------------------------
