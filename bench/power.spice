@@ -24,7 +24,7 @@ Vlev lev 0 20
 .control
 set num_threads=1
 save int_en vdd_src i(vdd) i(vbuf)
-tran 10n 31u 0 50n
+tran 10n 31u 0 10n
 
 * the first whole frame, from the first integrate start to the second
 let supply = v(vdd_src)[0]

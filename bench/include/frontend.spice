@@ -8,10 +8,11 @@
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* Trapezoidal integration and a 10 TOhm shunt on every node, because gear
-* alone stopped on 'timestep too small' at comparator strobes (rippled supply,
-* slow corner), and the shunt, 50 fA at 0.5 V, ended that.
-.options method=trap rshunt=1e13
+* Gear integration with a 10 ns maximum step in every whole-circuit deck.
+* ngspice can fail every step after a dac_bridge event (a strobe edge), and
+* this setting completed every run of the present netlist where trapezoidal
+* integration and longer steps did not.
+.options method=gear
 
 * ------------------------------------------------------------------------------
 * Electrode, Randles cell
