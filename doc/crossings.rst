@@ -93,10 +93,12 @@ still took their bias from ideal sources.
      - 2.62 us
      - 6.57 us
 
-The second run was `signoff run signoff/crossings.toml --only lock,spec`
-after the conveyor, bias and comparator changes and the redrawn conveyor
-(merge of the layout update, the benches fed from the bias block). Every
-row was met. The report labels the figures as schematic.
+The second run was `signoff run signoff/crossings.toml --only lock,spec` on
+commit abad1a0, after the conveyor, bias and comparator changes, with the
+benches fed from the bias block and the conveyor simulated from its
+extracted layout. The other blocks are schematics. Every row was met. The
+report's notes call every stretch figure a schematic one, whatever the
+conveyor's view.
 
 .. list-table:: Second run, worst over the four corners
    :header-rows: 1
