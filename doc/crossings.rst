@@ -96,9 +96,7 @@ still took their bias from ideal sources.
 The second run was `signoff run signoff/crossings.toml --only lock,spec` on
 commit abad1a0, after the conveyor, bias and comparator changes, with the
 benches fed from the bias block and the conveyor simulated from its
-extracted layout. The other blocks are schematics. Every row was met. The
-report's notes call every stretch figure a schematic one, whatever the
-conveyor's view.
+extracted layout. The other blocks are schematics. Every row was met.
 
 .. list-table:: Second run, worst over the four corners
    :header-rows: 1
