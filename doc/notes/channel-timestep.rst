@@ -128,3 +128,13 @@ the conversion decks at tt, slow and fast with gear, those with a 10 ns
 maximum step all completed their 150 us, while the slow one with a 50 ns
 step stopped at 101.85 us and the sequence deck with a 50 ns step at
 86.85 us.
+
+The node voltages of the failed Newton iterate at 44.1503 us, written with
+wrnodev after the stop, are not a number at every node that no source
+drives, while l_strobe holds 3.7e-10 V, the start of its ramp. The saved
+waveforms hold normal values at the last accepted point. A Newton run of a
+step that short starts from a solution in which every capacitor holds its
+node, so the NaN comes from the device evaluation (PSP 103 through OSDI, or
+a code model) and not from a stiff node. The kit-cell logic alone shows the
+same NaN iterate at its stops (the note on the logic's power), with no
+XSPICE model in the deck.
