@@ -4,10 +4,9 @@ linredox power, whole circuit at +20 nA with the logic as XSPICE gates
 * power.spice    channel and buffer power over one settled frame
 * ==============================================================================
 
-* The logic runs as XSPICE gates, so the deck gives the channel and buffer
-* shares only. The kit-cell logic alone cost about 165 s of CPU per
-* simulated microsecond at tt and stopped on 'timestep too small' within
-* 1 us, so the row's total_uw is not printed yet.
+* The XSPICE logic draws no supply current, so this run gives the channel and
+* buffer shares, and the comparator output and control wires for the kit-cell
+* logic run (power_logic.spice).
 .param trst=0.5u
 .param trim4=1 trim3=0 trim2=0 trim1=0 trim0=0
 
@@ -23,7 +22,7 @@ Vlev lev 0 20
 
 .control
 set num_threads=1
-save int_en vdd_src i(vdd) i(vbuf)
+save cmp int_en ref_pos ref_neg vdd_src i(vdd) i(vbuf)
 tran 10n 31u 0 50n
 
 * the first whole frame, from the first integrate start to the second
@@ -37,6 +36,10 @@ let analog_uw  = -(supply_avg + buffer_avg) * supply * 1e6
 let buffer_uw  = buffer_avg * supply * 1e6
 echo "analog_uw = $&analog_uw"
 echo "buffer_uw = $&buffer_uw"
+
+set wr_singlescale
+set wr_vecnames
+wrdata channel.dat cmp int_en ref_pos ref_neg
 rusage time
 .endc
 .end

@@ -72,6 +72,7 @@ proc resolve {name} {
 }
 
 set instances {}
+set pins_on [dict create]
 set pattern {(sg13g2_\w+)\s+(\\?\S+)\s*\(([^;]*)\);}
 foreach {- cell instance body} [regexp -all -inline $pattern $text] {
     if {![dict exists $ports $cell]} {
@@ -88,7 +89,9 @@ foreach {- cell instance body} [regexp -all -inline $pattern $text] {
         if {$pin in {VDD VSS}} {
             lappend nodes $pin
         } elseif {[dict exists $pins $pin] && [dict get $pins $pin] ne ""} {
-            lappend nodes [resolve [net_name [dict get $pins $pin]]]
+            set net [resolve [net_name [dict get $pins $pin]]]
+            lappend nodes $net
+            dict incr pins_on $net
         } else {
             lappend nodes nc_${name}_$pin
         }
@@ -98,6 +101,23 @@ foreach {- cell instance body} [regexp -all -inline $pattern $text] {
 if {[llength $instances] == 0} {
     puts stderr "cells_to_spice.tcl: no kit cells in $netlist_file"
     exit 1
+}
+
+# ==============================================================================
+# Estimated wire loads
+# ==============================================================================
+
+# Until the logic is routed, each net gets 10 um of wire per sink at the
+# flow's signal wire capacitance (0.173 fF/um, platform setRC.tcl), one sink
+# at least. The kit cells carry no wire capacitance of their own.
+set wire_ff_per_um 0.173
+set sink_um        10.0
+set loads {}
+dict for {net count} $pins_on {
+    set sinks [expr {max(1, $count - 1)}]
+    lappend loads [format "Cwire%s %s VSS %.2ff" \
+        [expr {[string index $net 0] eq "_" ? $net : "_$net"}] $net \
+        [expr {$sinks * $sink_um * $wire_ff_per_um}]]
 }
 
 # ==============================================================================
@@ -116,6 +136,11 @@ puts $channel ".subckt linredox_ctrl_cells [join $header]"
 foreach line $instances {
     puts $channel $line
 }
+puts $channel ""
+puts $channel "* estimated wire loads"
+foreach line $loads {
+    puts $channel $line
+}
 puts $channel ".ends linredox_ctrl_cells"
 close $channel
-puts "[llength $instances] cells written to $output_file"
+puts "[llength $instances] cells and [llength $loads] wire loads written to $output_file"

@@ -1,0 +1,211 @@
+# ==============================================================================
+# power.tcl    supply shares from the channel and logic runs
+# ==============================================================================
+
+namespace eval power {
+    # an ngspice number: no hexadecimal, infinity, NaN or padding
+    variable number {-?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?}
+    variable ramp   0.2e-9
+}
+
+proc power::slurp {path} {
+    if {![file exists $path]} {
+        error "power: no file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# ------------------------------------------------------------------------------
+# Figures printed by ngspice
+# ------------------------------------------------------------------------------
+
+# Each name must stand at the start of a line as "name = number", as meas
+# prints it. A failed meas prints no such line, so its stale value is never
+# read.
+proc power::figures {text names} {
+    variable number
+    set found {}
+    foreach name $names {
+        set values {}
+        foreach {line value} [regexp -all -line -inline "^${name}\\s*=\\s*(\\S+)" $text] {
+            lappend values $value
+        }
+        if {[llength $values] == 0} {
+            error "power: no figure $name"
+        }
+        if {[llength $values] > 1} {
+            error "power: figure $name printed [llength $values] times"
+        }
+        set value [lindex $values 0]
+        if {![regexp "^${number}\$" $value]} {
+            error "power: figure $name is '$value', not a number"
+        }
+        dict set found $name $value
+    }
+    return $found
+}
+
+# the analysis time that rusage reports in a run folder's log
+proc power::analysis_seconds {folder} {
+    foreach path [glob -nocomplain -directory $folder *.log] {
+        if {[regexp -line {^Total analysis time \(seconds\) = (\S+)} [slurp $path] -> seconds]} {
+            return $seconds
+        }
+    }
+    return unknown
+}
+
+# ------------------------------------------------------------------------------
+# Shares
+# ------------------------------------------------------------------------------
+
+# Source currents as ngspice gives them: the supplies deliver, so their
+# currents are negative, and the buffer meter carries its share positive.
+# The channel supply feeds the buffers too, which are taken out of it.
+proc power::shares {supply_a buffer_a logic_a vdd} {
+    set shares [dict create \
+        analog_uw [expr {-($supply_a + $buffer_a) * $vdd * 1e6}] \
+        buffer_uw [expr {$buffer_a * $vdd * 1e6}] \
+        logic_uw  [expr {-$logic_a * $vdd * 1e6}]]
+    dict for {name value} $shares {
+        if {$value < 0} {
+            error "power: $name is negative ([format %.4g $value])"
+        }
+    }
+    dict set shares total_uw [expr {[dict get $shares analog_uw] + [dict get $shares buffer_uw] \
+        + [dict get $shares logic_uw]}]
+    return $shares
+}
+
+# Block shares from the block supply meters, positive into each block.
+# Their sum must match the channel's analog share.
+proc power::blocks {currents analog_uw vdd {tolerance 0.01}} {
+    set blocks {}
+    set sum 0.0
+    dict for {name current} $currents {
+        set share [expr {$current * $vdd * 1e6}]
+        if {$share < 0} {
+            error "power: block $name draws [format %.4g $share] uW"
+        }
+        dict set blocks ${name}_uw $share
+        set sum [expr {$sum + $share}]
+    }
+    if {abs($sum - $analog_uw) > $tolerance * $analog_uw} {
+        error "power: blocks sum to [format %.4f $sum] uW against an analog share of [format %.4f $analog_uw] uW"
+    }
+    return $blocks
+}
+
+# ------------------------------------------------------------------------------
+# Waveforms
+# ------------------------------------------------------------------------------
+
+# A wrdata table with one time column and named vectors, as written with
+# wr_singlescale and wr_vecnames.
+proc power::read_table {path names} {
+    variable number
+    set lines [split [string trim [slurp $path]] "\n"]
+    if {[llength $lines] < 3} {
+        error "power: table $path has no data"
+    }
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    set columns [concat time $names]
+    if {[llength $header] != [llength $columns]} {
+        error "power: table $path has columns '$header', expected [llength $columns]"
+    }
+    set table [dict create]
+    foreach name $columns {
+        dict set table $name {}
+    }
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $columns]} {
+            error "power: line $row of $path has [llength $fields] fields"
+        }
+        foreach name $columns value $fields {
+            if {![regexp "^${number}\$" $value]} {
+                error "power: line $row of $path holds '$value'"
+            }
+            dict lappend table $name $value
+        }
+    }
+    return $table
+}
+
+# Crossings of a threshold, each as a time and 1 (rising) or 0 (falling).
+proc power::edges {times values threshold} {
+    set edges {}
+    set previous_time [lindex $times 0]
+    set previous [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        set was [expr {$previous >= $threshold}]
+        set is [expr {$value >= $threshold}]
+        if {$was != $is} {
+            set fraction [expr {($threshold - $previous) / ($value - $previous)}]
+            lappend edges [list [expr {$previous_time + $fraction * ($time - $previous_time)}] $is]
+        }
+        set previous_time $time
+        set previous $value
+    }
+    return $edges
+}
+
+# PWL points that follow the comparator output, each edge a ramp centred on
+# its crossing. A pulse shorter than two ramps is dropped, since the logic
+# samples cmp 45 ns after the strobe and never sees it.
+proc power::pwl {initial edges vdd} {
+    variable ramp
+    set kept {}
+    foreach edge $edges {
+        if {[llength $kept] > 0 && [lindex $edge 0] - [lindex $kept end 0] < 2 * $ramp} {
+            set kept [lrange $kept 0 end-1]
+            continue
+        }
+        lappend kept $edge
+    }
+    set level [expr {$initial ? $vdd : 0}]
+    set points [list 0 $level]
+    foreach edge $kept {
+        lassign $edge time rising
+        set start [expr {$time - $ramp / 2}]
+        if {$start <= [lindex $points end-1]} {
+            error "power: comparator edge at $time s comes before the previous one"
+        }
+        set level [expr {$rising ? $vdd : 0}]
+        lappend points $start [expr {$rising ? 0 : $vdd}] [expr {$time + $ramp / 2}] $level
+    }
+    return $points
+}
+
+# The logic run must retrace the channel's frame: the same edges of every
+# named control up to the frame end, each within the tolerance.
+proc power::same_sequence {channel logic until {tolerance 5e-9}} {
+    foreach name [dict keys $channel] {
+        set expected {}
+        foreach edge [dict get $channel $name] {
+            if {[lindex $edge 0] <= $until} {
+                lappend expected $edge
+            }
+        }
+        set seen {}
+        foreach edge [dict get $logic $name] {
+            if {[lindex $edge 0] <= $until} {
+                lappend seen $edge
+            }
+        }
+        if {[llength $seen] != [llength $expected]} {
+            error "power: the logic run gave [llength $seen] edges of $name, the channel [llength $expected]"
+        }
+        foreach one $expected other $seen {
+            if {[lindex $one 1] != [lindex $other 1] || abs([lindex $one 0] - [lindex $other 0]) > $tolerance} {
+                error [format "power: %s edge at %.4f us in the logic run, %.4f us in the channel" \
+                    $name [expr {[lindex $other 0] * 1e6}] [expr {[lindex $one 0] * 1e6}]]
+            }
+        }
+    }
+}
