@@ -4,30 +4,26 @@ linredox power, synthesised logic alone as kit-cell transistors
 * power_logic.spice    logic supply power over the channel's frame
 * ==============================================================================
 
-* The power bench writes stimulus.spice beside this deck, with Vcmp replaying
-* the comparator output of the channel run, and appends the transient and
-* its measures, which need that run's frame.
-.param trst=0.5u
+* The power bench writes stimulus.spice beside this deck, with the clock,
+* reset and comparator sources as PWL, and restart.spice with the node
+* voltages where a run that stopped is taken up again. It appends the
+* transient and its checkpoints.
 .param trim4=1 trim3=0 trim2=0 trim1=0 trim0=0
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+* The run measures an average supply current, which the charge moved at each
+* edge sets, so reltol 1e-3 is ample. Looser tolerances stopped no later.
 .options method=trap reltol=1e-3 klu
 
 * ------------------------------------------------------------------------------
 * Supply, clock, reset and pins
 * ------------------------------------------------------------------------------
 
-* Every input is driven straight from its source. A small resistor between
-* an ideal source and a node (vdd through 0.5 Ohm, clk through 50 Ohm) makes
-* a picosecond pole, and trapezoidal integration stopped on 'timestep too
-* small' at that node at a clock edge.
+* Every input is driven straight from its source, because runs with vdd
+* behind 0.5 Ohm or clk behind 50 Ohm stopped on 'timestep too small' at
+* those nodes.
 VDD    vdd 0 {vdd}
-
-* rising edges at every 100 ns, as the channel run's oscillator
-Vclk   clk 0 pulse(0 {vdd} 0 200p 200p 49.8n 100n)
-
-Vrst   rst_n 0 pwl(0 0 {trst} 0 {trst + 10n} {vdd})
 Vtrim4 trim4 0 {trim4 * vdd}
 Vtrim3 trim3 0 {trim3 * vdd}
 Vtrim2 trim2 0 {trim2 * vdd}
@@ -35,6 +31,7 @@ Vtrim1 trim1 0 {trim1 * vdd}
 Vtrim0 trim0 0 {trim0 * vdd}
 
 .include stimulus.spice
+.include restart.spice
 
 * ------------------------------------------------------------------------------
 * Logic and its loads

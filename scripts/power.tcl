@@ -182,6 +182,91 @@ proc power::pwl {initial edges vdd} {
     return $points
 }
 
+# Points of a periodic clock from 0 to stop, rising at every period, with
+# the ramp of the comparator replay.
+proc power::clock_points {period stop vdd} {
+    variable ramp
+    set points {}
+    for {set k 0} {$k * $period < $stop} {incr k} {
+        set start [expr {$k * $period}]
+        set fall [expr {$start + $period / 2}]
+        lappend points $start 0 [expr {$start + $ramp}] $vdd $fall $vdd [expr {$fall + $ramp}] 0
+    }
+    return $points
+}
+
+# PWL points seen from a later start: the level at start, then the rest
+# moved back by start.
+proc power::shift {points start} {
+    set level [lindex $points 1]
+    set rest {}
+    set previous_time [lindex $points 0]
+    set previous [lindex $points 1]
+    foreach {time value} $points {
+        if {$time <= $start} {
+            set level $value
+        } elseif {[llength $rest] == 0} {
+            if {$time > $previous_time && $previous_time <= $start} {
+                set level [expr {$previous + ($value - $previous) * ($start - $previous_time) / ($time - $previous_time)}]
+            }
+            lappend rest [expr {$time - $start}] $value
+        } else {
+            lappend rest [expr {$time - $start}] $value
+        }
+        set previous_time $time
+        set previous $value
+    }
+    return [concat [list 0 $level] $rest]
+}
+
+# Average of a sampled current from one time to another, trapezoidal, with
+# the ends interpolated.
+proc power::average {times values from to} {
+    if {[lindex $times 0] > $from || [lindex $times end] < $to || $to <= $from} {
+        error [format "power: samples from %.4g s to %.4g s do not cover %.4g s to %.4g s" \
+            [lindex $times 0] [lindex $times end] $from $to]
+    }
+    set sum 0.0
+    set previous_time [lindex $times 0]
+    set previous [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        set low [expr {max($previous_time, $from)}]
+        set high [expr {min($time, $to)}]
+        if {$high > $low && $time > $previous_time} {
+            set slope [expr {($value - $previous) / ($time - $previous_time)}]
+            set at_low [expr {$previous + $slope * ($low - $previous_time)}]
+            set at_high [expr {$previous + $slope * ($high - $previous_time)}]
+            set sum [expr {$sum + 0.5 * ($at_low + $at_high) * ($high - $low)}]
+        }
+        set previous_time $time
+        set previous $value
+    }
+    return [expr {$sum / ($to - $from)}]
+}
+
+# Node voltages written by wrnodev, as .ic lines for a restart. Nodes that
+# a source drives are left out, and a value that is not a number fails.
+proc power::restart_lines {text driven} {
+    variable number
+    if {![regexp -line {^\* Recorded at simulation time: (\S+)} $text -> time]} {
+        error "power: node voltages without their time"
+    }
+    set lines {}
+    foreach {line node value} [regexp -all -line -inline {^\.ic v\(([^)]+)\) = (\S+)} $text] {
+        if {$node in $driven} {
+            continue
+        }
+        if {![regexp "^${number}\$" $value]} {
+            error "power: node $node is '$value' at $time s"
+        }
+        lappend lines ".ic v($node)=$value"
+    }
+    if {[llength $lines] == 0} {
+        error "power: no node voltages at $time s"
+    }
+    return [list $time $lines]
+}
+
 # The logic run must retrace the channel's frame: the same edges of every
 # named control up to the frame end, each within the tolerance.
 proc power::same_sequence {channel logic until {tolerance 5e-9}} {

@@ -7,10 +7,13 @@ source [file join $scripts deck.tcl]
 source [file join $scripts power.tcl]
 
 namespace eval power_bench {
-    variable settings [dict create trst 0.5u trim4 1 trim3 0 trim2 0 trim1 0 trim0 0]
-    variable controls {int_en ref_pos ref_neg}
+    variable settings   [dict create trst 0.5e-6 trim4 1 trim3 0 trim2 0 trim1 0 trim0 0]
+    variable controls   {int_en ref_pos ref_neg}
+    variable driven     {vdd vdd_load clk rst_n cmp trim0 trim1 trim2 trim3 trim4}
     # the logic runs on past the frame end, to see its last edges
-    variable margin   0.2e-6
+    variable margin     0.2e-6
+    variable checkpoint 0.5e-6
+    variable pieces     40
 }
 
 proc power_bench::run_channel {folder vdd temp} {
@@ -25,42 +28,131 @@ proc power_bench::run_channel {folder vdd temp} {
     return $found
 }
 
-# Trapezoidal integration at reltol 1e-3 and a 50 ns maximum step: the run
-# measures the average supply current, which the charge balance of each
-# edge fixes, and 1e-2 stopped on 'timestep too small' within 1 us.
+# ------------------------------------------------------------------------------
+# Logic run
+# ------------------------------------------------------------------------------
+
+# The kit-cell logic stops on 'timestep too small' every few microseconds,
+# with every node of its last Newton iterate not a number. Each piece of the
+# run therefore writes the node voltages at checkpoints, and a piece that
+# stops is taken up again from its last checkpoint with the stimulus moved
+# back by that time.
+proc power_bench::piece_commands {length} {
+    variable checkpoint
+    set count [expr {int(ceil($length / $checkpoint - 1e-9))}]
+    set lines {}
+    lappend lines [format "stop when time > %.6e" $checkpoint]
+    lappend lines [format "tran 10n %.6e 0 50n" $length]
+    lappend lines "let reached = time\[length(time) - 1\]"
+    for {set k 1} {$k < $count} {incr k} {
+        lappend lines [format "if reached >= %.6e" [expr {$k * $checkpoint}]]
+        lappend lines "  wrnodev checkpoint.ic"
+        lappend lines "  delete all"
+        lappend lines [format "  stop when time > %.6e" [expr {($k + 1) * $checkpoint}]]
+        lappend lines "  resume"
+        lappend lines "  let reached = time\[length(time) - 1\]"
+        lappend lines "end"
+    }
+    lappend lines [format "if reached >= %.6e" [expr {($count - 1) * $checkpoint}]]
+    lappend lines "  delete all"
+    lappend lines "  resume"
+    lappend lines "  let reached = time\[length(time) - 1\]"
+    lappend lines "end"
+    lappend lines "echo \"reached = \$&reached\""
+    lappend lines "wrdata logic.dat i(vdd) l_int_en l_ref_pos l_ref_neg"
+    lappend lines "rusage time"
+    return [join $lines "\n"]
+}
+
+proc power_bench::run_piece {folder vdd temp start stop sources restart} {
+    variable settings
+    file mkdir $folder
+    file delete [file join $folder checkpoint.ic] [file join $folder logic.dat]
+    set stimulus [open [file join $folder stimulus.spice] w]
+    foreach {name node points} $sources {
+        puts $stimulus "$name $node 0 pwl("
+        foreach {time level} [power::shift $points $start] {
+            puts $stimulus [format "+ %.6e %.4f" $time $level]
+        }
+        puts $stimulus "+ )"
+    }
+    close $stimulus
+    set channel [open [file join $folder restart.spice] w]
+    puts $channel "* node voltages at [format %.6e $start] s"
+    puts $channel [join $restart "\n"]
+    close $channel
+    set path [file join $folder power_logic.spice]
+    deck::write [file join $deck::root bench power_logic.spice] $path $vdd $temp \
+        [dict remove $settings trst] [piece_commands [expr {$stop - $start}]]
+    catch {exec sh -c "cd $folder && exec ngspice -b power_logic.spice > power_logic.log 2>&1"}
+    set log [power::slurp [file join $folder power_logic.log]]
+    set reached [expr {$start + [dict get [power::figures $log reached] reached]}]
+    set table [power::read_table [file join $folder logic.dat] {i(vdd) l_int_en l_ref_pos l_ref_neg}]
+    set seconds [power::analysis_seconds $folder]
+    if {$reached >= $stop - 1e-12} {
+        return [list $stop $table {} $seconds]
+    }
+    if {![file exists [file join $folder checkpoint.ic]]} {
+        return [list $start $table {} $seconds]
+    }
+    lassign [power::restart_lines [power::slurp [file join $folder checkpoint.ic]] $::power_bench::driven] \
+        checkpoint_time lines
+    return [list [expr {$start + $checkpoint_time}] $table $lines $seconds]
+}
+
 proc power_bench::run_logic {folder vdd temp channel} {
     variable settings
     variable margin
-    file mkdir $folder
+    variable pieces
     set table [dict get $channel table]
     set half [expr {$vdd / 2.0}]
     set cmp [dict get $table cmp]
-    set points [power::pwl [expr {[lindex $cmp 0] >= $half}] \
-        [power::edges [dict get $table time] $cmp $half] $vdd]
-    set stimulus [open [file join $folder stimulus.spice] w]
-    puts $stimulus "* comparator output of the channel run"
-    puts $stimulus "Vcmp cmp 0 pwl("
-    foreach {time level} $points {
-        puts $stimulus [format "+ %.6e %.4f" $time $level]
-    }
-    puts $stimulus "+ )"
-    close $stimulus
+    set stop [expr {[dict get $channel frame_end] + $margin}]
+    set trst [dict get $settings trst]
+    set sources [list \
+        Vclk clk [power::clock_points 100e-9 $stop $vdd] \
+        Vrst rst_n [list 0 0 $trst 0 [expr {$trst + 10e-9}] $vdd] \
+        Vcmp cmp [power::pwl [expr {[lindex $cmp 0] >= $half}] \
+            [power::edges [dict get $table time] $cmp $half] $vdd]]
 
-    set start [dict get $channel frame_start]
-    set end [dict get $channel frame_end]
-    set stop [expr {$end + $margin}]
-    set commands [join [list \
-        [format "tran 10n %.4e 0 50n" $stop] \
-        [format "meas tran logic_avg avg i(vdd) from=%.6e to=%.6e" $start $end] \
-        "wrdata logic.dat l_int_en l_ref_pos l_ref_neg" \
-        "rusage time"] "\n"]
-    set path [file join $folder power_logic.spice]
-    deck::write [file join $deck::root bench power_logic.spice] $path $vdd $temp $settings $commands
-    deck::run_all [list $path]
-    set log [power::slurp [file join $folder power_logic.log]]
-    set found [power::figures $log {logic_avg}]
-    dict set found table [power::read_table [file join $folder logic.dat] {l_int_en l_ref_pos l_ref_neg}]
-    return $found
+    set start 0.0
+    set restart {}
+    set columns {time i(vdd) l_int_en l_ref_pos l_ref_neg}
+    set joined [dict create]
+    foreach name $columns {
+        dict set joined $name {}
+    }
+    set seconds 0.0
+    for {set piece 1} {$start < $stop} {incr piece} {
+        if {$piece > $pieces} {
+            error "power: the logic run took more than $pieces pieces"
+        }
+        lassign [run_piece [file join $folder piece_$piece] $vdd $temp $start $stop $sources $restart] \
+            reached part restart used
+        if {$reached <= $start} {
+            error [format "power: logic piece %d made no progress from %.4f us" $piece [expr {$start * 1e6}]]
+        }
+        puts [format "logic piece %d from %.4f us to %.4f us, %s s of analysis" $piece \
+            [expr {$start * 1e6}] [expr {$reached * 1e6}] $used]
+        if {[string is double -strict $used]} {
+            set seconds [expr {$seconds + $used}]
+        }
+        set times [dict get $part time]
+        for {set index 0} {$index < [llength $times]} {incr index} {
+            set absolute [expr {[lindex $times $index] + $start}]
+            if {$absolute > $reached} {
+                break
+            }
+            dict lappend joined time $absolute
+            foreach name [lrange $columns 1 end] {
+                dict lappend joined $name [lindex [dict get $part $name] $index]
+            }
+        }
+        set start $reached
+    }
+    set average [power::average [dict get $joined time] [dict get $joined i(vdd)] \
+        [dict get $channel frame_start] [dict get $channel frame_end]]
+    return [dict create logic_avg $average table $joined pieces [expr {$piece - 1}] seconds $seconds]
 }
 
 proc power_bench::main {} {
@@ -90,9 +182,8 @@ proc power_bench::main {} {
         [dict get $logic logic_avg] $vdd]
     puts [format "frame %.4f us to %.4f us" [expr {[dict get $channel frame_start] * 1e6}] \
         [expr {[dict get $channel frame_end] * 1e6}]]
-    foreach run {channel logic} {
-        puts [format "%s run %s s of analysis" $run [power::analysis_seconds [file join $folder $run]]]
-    }
+    puts "channel run [power::analysis_seconds [file join $folder channel]] s of analysis"
+    puts [format "logic run %d pieces, %.1f s of analysis" [dict get $logic pieces] [dict get $logic seconds]]
     puts "wall_seconds = [expr {([clock milliseconds] - $began) / 1000.0}]"
     foreach name {analog_uw buffer_uw logic_uw total_uw} {
         puts [format "%s = %.4f" $name [dict get $shares $name]]

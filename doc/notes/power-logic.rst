@@ -1,0 +1,128 @@
+==========================================
+Power: kit-cell logic stops on time step
+==========================================
+
+1 Bench
+=======
+
+The power row adds three shares of the supply power over one settled frame
+at +20 nA, from the first integrate start to the second. The power bench
+runs two ngspice processes, one after the other, because the second replays
+the first's comparator output.
+
+The channel run is the whole circuit with the logic as XSPICE gates, which
+draw no supply current. It gives the analog share (channel supply less the
+buffers), the buffer share (the five kit buffers between logic and macro),
+the frame bounds and the waveforms of cmp, int_en, ref_pos and ref_neg.
+
+The logic run is the synthesised netlist alone as kit-cell transistors (317
+cells), with an estimated wire load on each net and the five buffers as its
+load, clocked at 10 MHz with rising edges where the channel run's oscillator
+has them. Its cmp input is a PWL with a 0.2 ns ramp at each crossing of the
+channel run's comparator output, and reset and trim pins are as in the
+channel run. The logic must retrace the channel run's edges of int_en,
+ref_pos and ref_neg to within 5 ns up to the frame end, and its average
+supply current over the channel's frame gives the logic share.
+
+The bench fails, and prints no total, when either run reports an error or
+'timestep too small', when a measure is missing or is not a number, when a
+share comes out negative, or when the two runs' control edges differ.
+
+2 Result
+========
+
+The channel run of the bench (signoff sim signoff/linredox.toml power
+--corner tt, commit c4b6ebd, conveyor from its extracted layout, the other
+blocks from their schematics) gives the following shares over the frame
+from 1.0007 us to 29.8007 us, in 68 s of analysis.
+
+========  ==========
+share     power
+========  ==========
+analog    14.634 uW
+buffers   0.054 uW
+logic     none
+========  ==========
+
+The logic run of the same bench stopped on 'timestep too small' at 3.00 us,
+at node xctrl._005, so the row has no total yet. Over the 1 to 3 us that
+the kit-cell runs completed, the logic drew 8.3 to 10.4 uA, that is 10 to
+12.5 uW at 1.2 V, with the wide spread coming from the short windows and
+their different ends. The first 2 us of the frame are integrate cycles,
+where only the cycle counter moves, so this is an estimate for the frame
+and no figure. It puts the total near 27 uW against the 40 uW limit.
+
+A completed logic run costs about 45 s of CPU per simulated microsecond
+with the wire loads (140 to 160 s for 3 us), so the 30 us of a frame would
+take about 23 CPU minutes.
+
+3 Failure
+=========
+
+The kit-cell logic alone stops on 'timestep too small' within the first
+3 us at every setting tried. All stops lie at a clock edge, most of them at
+exactly the first point of a rising clock ramp. From there every Newton run
+fails, the step falls to 6.25e-20 s, and the last point takes about 1100
+Newton iterations.
+
+The runs below were made at tt, 1.2 V and 27 C with KLU, trapezoidal
+integration, reltol 1e-3 and a 50 ns maximum step unless the setting says
+otherwise. Runs 1 to 13 used a test stimulus (cmp high from 1 us to 3 us)
+for 3 us, and runs 14 to 20 the bench's own stimulus for 6 us.
+
+====  ==============================================  ============  ==========
+run   setting                                         stop          node
+====  ==============================================  ============  ==========
+1     vdd through 0.5 Ohm, clk through 50 Ohm,        2.30 us       vdd
+      Sparse 1.3 solver
+2     as 1, KLU                                       0.503 us      vdd
+3     as 2, 10 pF on vdd                              none (127 s)
+4     as 3, trtol 20                                  0.601 us      vdd
+5     as 3, reltol 1e-2                               1.0006 us     vdd
+6     as 2, vdd straight from the source              none (133 s)
+7     as 6, wire loads on every net                   none (161 s)
+8     as 7, trtol 20                                  none (151 s)
+9     as 7, vdd through 0.5 Ohm                       2.40 us       vdd
+10    as 7, abstol 1e-10, vntol 1e-5                  none (154 s)
+11    as 7, reltol 2e-3                               2.40 us       clk
+12    as 7, clk and rst_n straight from sources       none (140 s)
+13    as 12, reltol 2e-3                              2.40 us       _043
+14    as 12, bench stimulus (the bench run)           3.00 us       _005
+15    as 14, gear integration                         2.40 us       count_6
+16    as 14, smooth clock (tanh of a sine)            0.936 us      _038
+17    as 14, 1 ns clock edges                         2.0006 us     _037
+18    as 14, rshunt 1e11                              2.30 us       count_6
+19    as 14, reltol 5e-3, vntol 5e-5, abstol 1e-11,   3.10 us       _043
+      rshunt 1e11
+20    as 15, rshunt 1e11                              3.00 us       cycle_0
+====  ==============================================  ============  ==========
+
+4 Cause
+=======
+
+The cause is not found. While vdd or clk was fed through a small resistor
+(0.5 Ohm, 50 Ohm), ngspice named that node, and the runs that completed
+3 us all had vdd straight from its source. With every input straight from
+its source the stops moved to nets inside the logic (flop outputs and the
+inverters they drive), so the resistors set only the node that ngspice
+names. Wire loads, a shunt conductance on every node, slower or smooth
+clock edges, gear integration and looser or tighter tolerances each moved
+the stop by a few clock cycles and never removed it.
+
+Once the step is near 1e-19 s every capacitor holds its node, so the
+Newton run should converge on the previous point. That it does not, under
+either integration method, points at the device evaluation (PSP 103 through
+OSDI) rather than at a stiff node of the circuit, but this is not shown.
+
+5 Fix
+=====
+
+No fix lands. The logic deck keeps vdd, clk and rst_n straight from their
+sources and the wire loads, which came closest, and the bench stays in
+place so that it gives the total once the logic run completes. The row
+stays open in signoff/pending.
+
+Two routes are left. The logic run could restart from the node voltages of
+its last point, with its stimulus shifted in time, and add the charge of
+the pieces. The logic state could also be set by initial conditions at
+the start of each piece of the frame, so that short pieces run in parallel.
