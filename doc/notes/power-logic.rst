@@ -24,9 +24,15 @@ channel run. The logic must retrace the channel run's edges of int_en,
 ref_pos and ref_neg to within 5 ns up to the frame end, and its average
 supply current over the channel's frame gives the logic share.
 
-The bench fails, and prints no total, when either run reports an error or
-'timestep too small', when a measure is missing or is not a number, when a
-share comes out negative, or when the two runs' control edges differ.
+The logic run goes in pieces (section 5). Each piece writes the node
+voltages every 0.5 us, and a piece that stops is taken up again from its
+last checkpoint. The average supply current is integrated over the joined
+pieces.
+
+The bench fails, and prints no total, when the channel run reports an error
+or 'timestep too small', when a measure is missing or is not a number, when
+a share comes out negative, when a logic piece makes no progress or the
+run needs more than 40 pieces, or when the two runs' control edges differ.
 
 2 Result
 ========
@@ -95,7 +101,12 @@ run   setting                                         stop          node
 19    as 14, reltol 5e-3, vntol 5e-5, abstol 1e-11,   3.10 us       _043
       rshunt 1e11
 20    as 15, rshunt 1e11                              3.00 us       cycle_0
+21    as 14, reltol 1e-4                              3.00 us       cycle_0
+22    as 14, trtol 1                                  none (489 s)
 ====  ==============================================  ============  ==========
+
+Run 22 completed its 6 us, but at three times the cost of the others, so
+a frame would take about 40 CPU minutes.
 
 4 Cause
 =======
@@ -109,20 +120,29 @@ names. Wire loads, a shunt conductance on every node, slower or smooth
 clock edges, gear integration and looser or tighter tolerances each moved
 the stop by a few clock cycles and never removed it.
 
-Once the step is near 1e-19 s every capacitor holds its node, so the
-Newton run should converge on the previous point. That it does not, under
-either integration method, points at the device evaluation (PSP 103 through
+The node voltages of the failed Newton iterate, written out after run 18
+stopped, are not a number at every one of the 1584 nodes that no source
+drives, while the saved waveforms hold normal values at the last accepted
+point. Once the step is near 1e-19 s every capacitor holds its node, so a
+Newton run from that point should converge at once. That it gives NaN under
+either integration method points at the device evaluation (PSP 103 through
 OSDI) rather than at a stiff node of the circuit, but this is not shown.
 
 5 Fix
 =====
 
-No fix lands. The logic deck keeps vdd, clk and rst_n straight from their
-sources and the wire loads, which came closest, and the bench stays in
-place so that it gives the total once the logic run completes. The row
-stays open in signoff/pending.
+No fix at the cause lands. The logic deck keeps vdd, clk and rst_n straight
+from their sources and the wire loads. The bench works around the stops
+instead. The logic run pauses every 0.5 us and writes its node voltages
+with wrnodev. When a piece stops, the next piece starts from the last
+checkpoint, with those voltages as initial conditions (the sources' nodes
+left out) and the clock, reset and comparator PWLs moved back by the
+checkpoint time. The operating point that starts a piece sets every
+capacitor current to zero, which moves no charge, so the supply charge of
+the joined pieces is that of one run.
 
-Two routes are left. The logic run could restart from the node voltages of
-its last point, with its stimulus shifted in time, and add the charge of
-the pieces. The logic state could also be set by initial conditions at
-the start of each piece of the frame, so that short pieces run in parallel.
+A piece restarted from the checkpoint at 2.00002 us of a continuous run
+drew 9.724 uA over 2.0 to 2.2 us, against 9.680 uA in the continuous run
+(0.45 %), and held the control outputs. The check of the logic's control
+edges against the channel run's covers any restart that loses the logic
+state.

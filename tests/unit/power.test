@@ -134,4 +134,42 @@ test sequence-short {a logic run that ends early fails} -body {
     power::same_sequence {int_en {{1.0e-6 1} {12e-6 0} {29.8e-6 1}}} {int_en {{1.0e-6 1} {12e-6 0}}} 30e-6
 } -returnCodes error -match glob -result {power: the logic run gave 2 edges of int_en, the channel 3}
 
+# ------------------------------------------------------------------------------
+# Pieces of the logic run
+# ------------------------------------------------------------------------------
+
+test clock-points {a 10 MHz clock rises at every 100 ns and falls at 50 ns} -body {
+    set points [power::clock_points 100e-9 200e-9 1.2]
+    list [llength $points] [format %.4g [lindex $points 4]] [format %.4g [lindex $points 8]]
+} -result {16 5e-08 1e-07}
+
+test shift-between {a PWL seen from the middle of a ramp starts at its level there} -body {
+    set points [power::shift {0 0 1e-9 0 2e-9 1.2 5e-9 1.2} 1.5e-9]
+    list [format %.3f [lindex $points 1]] [format %.4g [lindex $points 2]] [llength $points]
+} -result {0.600 5e-10 6}
+
+test shift-after {a PWL seen after its last point holds that level} -body {
+    power::shift {0 0 1e-9 1.2} 3e-9
+} -result {0 1.2}
+
+test average-known {a current of 1 then 3 averages 2 over the middle} -body {
+    power::average {0 1 2 3} {1 1 3 3} 0.5 2.5
+} -result 2.0
+
+test average-short {samples that end before the frame fail} -body {
+    power::average {0 1 2} {1 1 1} 0.5 2.5
+} -returnCodes error -match glob -result {power: samples from 0 s to 2 s do not cover*}
+
+test restart-lines {source nodes are left out of a restart} -body {
+    power::restart_lines "* Recorded at simulation time: 2.3e-06\n.ic v(vdd) = 1.2\n.ic v(xctrl.q) = 1.19\n" {vdd clk}
+} -result {2.3e-06 {{.ic v(xctrl.q)=1.19}}}
+
+test restart-nan {a node that is not a number fails the restart} -body {
+    power::restart_lines "* Recorded at simulation time: 2.3e-06\n.ic v(xctrl.q) = -nan\n" {vdd}
+} -returnCodes error -match glob -result {power: node xctrl.q is '-nan'*}
+
+test restart-time {node voltages without their time fail} -body {
+    power::restart_lines ".ic v(xctrl.q) = 1.19\n" {vdd}
+} -returnCodes error -match glob -result {power: node voltages without their time}
+
 cleanupTests
