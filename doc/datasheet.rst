@@ -76,7 +76,10 @@ the count corrected by the change of vint between integrate starts.
 The figures in the following table come from the schematic with the kit's
 corner models, junction areas and estimated wire loads. No layout is drawn
 yet. Run A is the whole sign-off run on commit 8f6a7b1 and run B the
-whole-circuit benches on commit 889b859, both listed in the README. Each
+whole-circuit benches on commit 889b859, both listed in the README. Run C
+is the power bench on commit d07563a, with the conveyor from its extracted
+layout and the logic as kit-cell transistors (analog 14.63 uW, buffers
+0.05 uW, logic 12.25 uW). Each
 figure is the worst over the corners tt (1.2 V, 27 C), slow (ss, 1.08 V,
 0 C) and fast (ff, 1.32 V, 70 C), over 16 or 30 fixed-seed mismatch samples
 where the row has them.
@@ -94,7 +97,7 @@ WE potential error                 0 nA, 3 sigma         2.96 mV            A
 potentiostat phase margin          0, +/-1, +/-50 nA     76.9 deg min       A
 local loop phase margin            1 and 50 nA           50.4 deg min       A
 bias start-up to 2 %               10 us and 1 ms ramps  10.7 us max        A
-analog supply power                tt, logic excluded    14.19 uW           B
+supply power, logic included       tt, +20 nA            26.94 uW           C
 code shift under supply ripple     20 nA, 50 mV square   2 LSB              B
 WE step per 50 mV supply step      20 nA                 8.5 to 21 uV       B
 input noise folded into the code   1 nA, 1 kHz           273 pA max         A
@@ -120,6 +123,5 @@ slack at both Liberty corners.
 The following items are open and stand in signoff/pending. The 1 nA copy
 error misses at the fast corner. The ripple row misses by 1 LSB, and the
 rippled run at tt stops on 'timestep too small'. The trimmed gain has no
-complete figure yet. The power row lacks the logic, because the kit-cell
-logic costs about half an hour of CPU per frame. The model, the ENOB bench,
-the conveyor layout and the planted faults that need them are not built.
+complete figure yet. The model, the ENOB bench, the conveyor layout and
+the planted faults that need them are not built.

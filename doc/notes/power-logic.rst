@@ -37,44 +37,47 @@ run needs more than 40 pieces, or when the two runs' control edges differ.
 2 Result
 ========
 
-The channel run of the bench (signoff sim signoff/linredox.toml power
---corner tt, commit c4b6ebd, conveyor from its extracted layout, the other
-blocks from their schematics) gives the following shares over the frame
-from 1.0007 us to 29.8007 us, in 68 s of analysis.
+The bench run (signoff sim signoff/linredox.toml power --corner tt, commit
+d07563a, conveyor from its extracted layout, integrator, comparator and
+bias from their schematics) gives the following shares over the frame from
+1.0007 us to 29.8007 us.
 
 ========  ==========
 share     power
 ========  ==========
 analog    14.634 uW
 buffers   0.054 uW
-logic     none
+logic     12.248 uW
+total     26.937 uW
 ========  ==========
 
-The logic run of the same bench stopped on 'timestep too small' at 3.00 us,
-at node xctrl._005, so the row has no total yet. Over the 1 to 3 us that
-the kit-cell runs completed, the logic drew 8.3 to 10.4 uA, that is 10 to
-12.5 uW at 1.2 V, with the wide spread coming from the short windows and
-their different ends. The first 2 us of the frame are integrate cycles,
-where only the cycle counter moves, so this is an estimate for the frame
-and no figure. It puts the total near 27 uW against the 40 uW limit.
+The logic run retraced every edge of int_en, ref_pos and ref_neg of the
+channel run. It went through in one piece, since pausing at the checkpoints
+changed its time steps, and took 1578 s of analysis against 72 s for the
+channel run. The whole bench took 27.7 CPU minutes, with another worker on
+the machine. The logic share is 10.2 uA, in line with the 9.4 to 10.4 uA
+that the trapezoidal runs of section 3 drew from the frame start until
+they stopped or ended.
 
-A completed logic run costs about 45 s of CPU per simulated microsecond
-with the wire loads (140 to 160 s for 3 us), so the 30 us of a frame would
-take about 23 CPU minutes.
+The split of the analog share by block is not measured. It needs a supply
+meter on each block inside the channel subcircuit, which every whole-circuit
+deck shares, and those decks' time-step stops move with any change to the
+netlist.
 
 3 Failure
 =========
 
-The kit-cell logic alone stops on 'timestep too small' within the first
-3 us at every setting tried. All stops lie at a clock edge, most of them at
-exactly the first point of a rising clock ramp. From there every Newton run
+Run without pauses, the kit-cell logic alone stopped on 'timestep too
+small' within 3 us in most runs, and in every run with the bench's own
+stimulus but one, which cost three times as much. All stops lie at a clock
+edge, most of them at exactly the first point of a rising clock ramp. From there every Newton run
 fails, the step falls to 6.25e-20 s, and the last point takes about 1100
 Newton iterations.
 
 The runs below were made at tt, 1.2 V and 27 C with KLU, trapezoidal
 integration, reltol 1e-3 and a 50 ns maximum step unless the setting says
 otherwise. Runs 1 to 13 used a test stimulus (cmp high from 1 us to 3 us)
-for 3 us, and runs 14 to 20 the bench's own stimulus for 6 us.
+for 3 us, and runs 14 to 22 the bench's own stimulus for 6 us.
 
 ====  ==============================================  ============  ==========
 run   setting                                         stop          node
@@ -93,7 +96,7 @@ run   setting                                         stop          node
 11    as 7, reltol 2e-3                               2.40 us       clk
 12    as 7, clk and rst_n straight from sources       none (140 s)
 13    as 12, reltol 2e-3                              2.40 us       _043
-14    as 12, bench stimulus (the bench run)           3.00 us       _005
+14    as 12, bench stimulus (bench at c4b6ebd)        3.00 us       _005
 15    as 14, gear integration                         2.40 us       count_6
 16    as 14, smooth clock (tanh of a sine)            0.936 us      _038
 17    as 14, 1 ns clock edges                         2.0006 us     _037
@@ -112,8 +115,8 @@ a frame would take about 40 CPU minutes.
 =======
 
 The cause is not found. While vdd or clk was fed through a small resistor
-(0.5 Ohm, 50 Ohm), ngspice named that node, and the runs that completed
-3 us all had vdd straight from its source. With every input straight from
+(0.5 Ohm, 50 Ohm), ngspice named that node, and every run that completed
+3 us but run 3 (10 pF on vdd) had vdd straight from its source. With every input straight from
 its source the stops moved to nets inside the logic (flop outputs and the
 inverters they drive), so the resistors set only the node that ngspice
 names. Wire loads, a shunt conductance on every node, slower or smooth

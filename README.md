@@ -35,7 +35,10 @@ the blocks as transistors and the logic as XSPICE gates. Run A is the whole
 `signoff run signoff/linredox.toml` on commit 8f6a7b1, 37 minutes of wall
 time and 141 CPU minutes on 8 cores. Run B is `signoff sim` of the
 whole-circuit benches on commit 889b859, after the decks got their node
-shunt. CI is the clean-clone run of `.ci/run` on commit beac4ab. Worst means the worst value over the corners tt, slow and fast and,
+shunt. CI is the clean-clone run of `.ci/run` on commit beac4ab. Run C is
+`signoff sim signoff/linredox.toml power --corner tt` on commit d07563a,
+with the conveyor from its extracted layout and the logic as kit-cell
+transistors, 27.7 CPU minutes. Worst means the worst value over the corners tt, slow and fast and,
 where the row has samples, over its fixed-seed mismatch samples.
 
 | row | limit | worst | where | run | status |
@@ -50,7 +53,7 @@ where the row has samples, over its fixed-seed mismatch samples.
 | ripple_code_shift | 1 LSB | 2 LSB (exact code 1.48 LSB) | slow and fast | B | open |
 | we_potential_error | +/-12 mV | -2.96 mV (3 sigma) | fast, 30 samples | A | met |
 | loop_phase_margin | 50 deg | 76.9 deg | slow | A | met |
-| power | 40 uW | 14.19 uW without the logic | tt | B | open |
+| power | 40 uW | 26.94 uW (logic 12.25 uW as kit-cell transistors) | tt | C | met |
 | model_agreement | 2 LSB | no model yet | | | open |
 | enob (stretch) | 7.0 bit | no model yet | | | open |
 | input_noise (stretch) | 30 pA | 273 pA folded into the code, 28.7 pA as a plain 1 kHz integral | fast | A | missed |
