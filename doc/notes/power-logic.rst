@@ -1,0 +1,151 @@
+==========================================
+Power: kit-cell logic stops on time step
+==========================================
+
+1 Bench
+=======
+
+The power row adds three shares of the supply power over one settled frame
+at +20 nA, from the first integrate start to the second. The power bench
+runs two ngspice processes, one after the other, because the second replays
+the first's comparator output.
+
+The channel run is the whole circuit with the logic as XSPICE gates, which
+draw no supply current. It gives the analog share (channel supply less the
+buffers), the buffer share (the five kit buffers between logic and macro),
+the frame bounds and the waveforms of cmp, int_en, ref_pos and ref_neg.
+
+The logic run is the synthesised netlist alone as kit-cell transistors (317
+cells), with an estimated wire load on each net and the five buffers as its
+load, clocked at 10 MHz with rising edges where the channel run's oscillator
+has them. Its cmp input is a PWL with a 0.2 ns ramp at each crossing of the
+channel run's comparator output, and reset and trim pins are as in the
+channel run. The logic must retrace the channel run's edges of int_en,
+ref_pos and ref_neg to within 5 ns up to the frame end, and its average
+supply current over the channel's frame gives the logic share.
+
+The logic run goes in pieces (section 5). Each piece writes the node
+voltages every 0.5 us, and a piece that stops is taken up again from its
+last checkpoint. The average supply current is integrated over the joined
+pieces.
+
+The bench fails, and prints no total, when the channel run reports an error
+or 'timestep too small', when a measure is missing or is not a number, when
+a share comes out negative, when a logic piece makes no progress or the
+run needs more than 40 pieces, or when the two runs' control edges differ.
+
+2 Result
+========
+
+The bench run (signoff sim signoff/linredox.toml power --corner tt, commit
+d07563a, conveyor from its extracted layout, integrator, comparator and
+bias from their schematics) gives the following shares over the frame from
+1.0007 us to 29.8007 us.
+
+========  ==========
+share     power
+========  ==========
+analog    14.634 uW
+buffers   0.054 uW
+logic     12.248 uW
+total     26.937 uW
+========  ==========
+
+The logic run retraced every edge of int_en, ref_pos and ref_neg of the
+channel run. It went through in one piece, since pausing at the checkpoints
+changed its time steps, and took 1578 s of analysis against 72 s for the
+channel run. The whole bench took 27.7 CPU minutes, with another worker on
+the machine. The logic share is 10.2 uA, in line with the 9.4 to 10.4 uA
+that the trapezoidal runs of section 3 drew from the frame start until
+they stopped or ended.
+
+The split of the analog share by block is not measured. It needs a supply
+meter on each block inside the channel subcircuit, which every whole-circuit
+deck shares, and those decks' time-step stops move with any change to the
+netlist.
+
+3 Failure
+=========
+
+Run without pauses, the kit-cell logic alone stopped on 'timestep too
+small' within 3 us in most runs, and in every run with the bench's own
+stimulus but one, which cost three times as much. All stops lie at a clock
+edge, most of them at exactly the first point of a rising clock ramp. From there every Newton run
+fails, the step falls to 6.25e-20 s, and the last point takes about 1100
+Newton iterations.
+
+The runs below were made at tt, 1.2 V and 27 C with KLU, trapezoidal
+integration, reltol 1e-3 and a 50 ns maximum step unless the setting says
+otherwise. Runs 1 to 13 used a test stimulus (cmp high from 1 us to 3 us)
+for 3 us, and runs 14 to 22 the bench's own stimulus for 6 us.
+
+====  ==============================================  ============  ==========
+run   setting                                         stop          node
+====  ==============================================  ============  ==========
+1     vdd through 0.5 Ohm, clk through 50 Ohm,        2.30 us       vdd
+      Sparse 1.3 solver
+2     as 1, KLU                                       0.503 us      vdd
+3     as 2, 10 pF on vdd                              none (127 s)
+4     as 3, trtol 20                                  0.601 us      vdd
+5     as 3, reltol 1e-2                               1.0006 us     vdd
+6     as 2, vdd straight from the source              none (133 s)
+7     as 6, wire loads on every net                   none (161 s)
+8     as 7, trtol 20                                  none (151 s)
+9     as 7, vdd through 0.5 Ohm                       2.40 us       vdd
+10    as 7, abstol 1e-10, vntol 1e-5                  none (154 s)
+11    as 7, reltol 2e-3                               2.40 us       clk
+12    as 7, clk and rst_n straight from sources       none (140 s)
+13    as 12, reltol 2e-3                              2.40 us       _043
+14    as 12, bench stimulus (bench at c4b6ebd)        3.00 us       _005
+15    as 14, gear integration                         2.40 us       count_6
+16    as 14, smooth clock (tanh of a sine)            0.936 us      _038
+17    as 14, 1 ns clock edges                         2.0006 us     _037
+18    as 14, rshunt 1e11                              2.30 us       count_6
+19    as 14, reltol 5e-3, vntol 5e-5, abstol 1e-11,   3.10 us       _043
+      rshunt 1e11
+20    as 15, rshunt 1e11                              3.00 us       cycle_0
+21    as 14, reltol 1e-4                              3.00 us       cycle_0
+22    as 14, trtol 1                                  none (489 s)
+====  ==============================================  ============  ==========
+
+Run 22 completed its 6 us, but at three times the cost of the others, so
+a frame would take about 40 CPU minutes.
+
+4 Cause
+=======
+
+The cause is not found. While vdd or clk was fed through a small resistor
+(0.5 Ohm, 50 Ohm), ngspice named that node, and every run that completed
+3 us but run 3 (10 pF on vdd) had vdd straight from its source. With every input straight from
+its source the stops moved to nets inside the logic (flop outputs and the
+inverters they drive), so the resistors set only the node that ngspice
+names. Wire loads, a shunt conductance on every node, slower or smooth
+clock edges, gear integration and looser or tighter tolerances each moved
+the stop by a few clock cycles and never removed it.
+
+The node voltages of the failed Newton iterate, written out after run 18
+stopped, are not a number at every one of the 1584 nodes that no source
+drives, while the saved waveforms hold normal values at the last accepted
+point. Once the step is near 1e-19 s every capacitor holds its node, so a
+Newton run from that point should converge at once. That it gives NaN under
+either integration method points at the device evaluation (PSP 103 through
+OSDI) rather than at a stiff node of the circuit, but this is not shown.
+
+5 Fix
+=====
+
+No fix at the cause lands. The logic deck keeps vdd, clk and rst_n straight
+from their sources and the wire loads. The bench works around the stops
+instead. The logic run pauses every 0.5 us and writes its node voltages
+with wrnodev. When a piece stops, the next piece starts from the last
+checkpoint, with those voltages as initial conditions (the sources' nodes
+left out) and the clock, reset and comparator PWLs moved back by the
+checkpoint time. The operating point that starts a piece sets every
+capacitor current to zero, which moves no charge, so the supply charge of
+the joined pieces is that of one run.
+
+A piece restarted from the checkpoint at 2.00002 us of a continuous run
+drew 9.724 uA over 2.0 to 2.2 us, against 9.680 uA in the continuous run
+(0.45 %), and held the control outputs. The check of the logic's control
+edges against the channel run's covers any restart that loses the logic
+state.
