@@ -151,7 +151,11 @@ keeps it open.
      - The error was split into its terms by the copy bench. The largest was
        the random offset of the NMOS output regulator, set by its load
        stacks, which are now four times longer (0.49 mV sigma against
-       0.68 mV). The rest is DEM settling at xn.
+       0.68 mV). The rest is DEM settling at xn. The schematic then read
+       37.5 pA at fast, but the extracted conveyor reads 74.5 pA there
+       (sample 5), with a systematic regulator offset of -0.5 to -1.6 mV
+       and a mean DEM settling error near -15 pA that the schematic did not
+       have. The row stays open in signoff/pending.
      - copy bench (error terms printed beside the row); note on the copy
        error at fast
    * - FC-3
@@ -167,16 +171,24 @@ keeps it open.
      - Whole-circuit runs stopped on 'timestep too small' at strobe ramps,
        so the trimmed gain had no figure.
      - major
-     - Wire loads on every comparator and integrator node and a 50 ns
-       maximum step; the cause is recorded as far as it is known in the
-       note on stalled time steps.
-     - trim and ripple benches
+     - Not fixed. Wire loads on every comparator and integrator node did
+       not end the stops. Every stop follows a dac_bridge event of the
+       strobe, and the failed Newton iterate is NaN at every node that no
+       source drives, so the device evaluation fails there. The
+       whole-circuit decks now run with gear integration and a 10 ns
+       maximum step, which completes the conversion decks at every corner.
+       The sequence, trim and ripple runs still stop, and their rows stay
+       open in signoff/pending.
+     - conversion, sequence, trim and ripple benches; note on stalled time
+       steps
    * - FC-5
      - The power row printed no total with the logic.
      - major
-     - A command bench runs the channel with the gates and the kit-cell
-       logic alone on the same cmp, and adds the shares.
-     - power bench
+     - A command bench runs the channel with the gates, then the kit-cell
+       logic alone on the channel's comparator output, and adds the analog,
+       buffer and logic shares. The kit-cell logic stops on the same NaN
+       iterate, so it runs in pieces from checkpoints.
+     - power bench (26.94 uW at tt); note on the logic's power
    * - FC-6
      - The start-up bench judged settling against the last value of its own
        run, so a core that never starts passed.
