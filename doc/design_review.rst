@@ -165,7 +165,10 @@ keeps it open.
      - Each supply path was stepped on its own. The battery's NMOS was made
        small and its PMOS large, because the NMOS gate-drain capacitance
        coupled VDD onto gn; the PMOS regulator's capacitor returns to VDD;
-       the vth unit is cascoded. WE now moves 1.8 to 3.6 uV per step.
+       the vth unit is cascoded. WE now moves 1.8 to 3.6 uV per step on the
+       schematic. With the extracted conveyor the ripple bench reads a WE
+       step of 6.6 uV and a code shift of 2 LSB at tt, and 2.9 uV and 1 LSB
+       at fast, and its slow runs stop, so the row stays open.
      - supply bench (per-path WE step and charge), ripple bench
    * - FC-4
      - Whole-circuit runs stopped on 'timestep too small' at strobe ramps,
@@ -219,5 +222,5 @@ keeps it open.
        any layout capacitance.
      - minor
      - The regulators' compensation was resized, and the vdump buffer load
-       raised to 15 pF.
+       raised to 15 pF. The extracted conveyor keeps 53.3 degrees at slow.
      - loops bench on the extracted conveyor
