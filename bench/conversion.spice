@@ -16,6 +16,11 @@ Vlev lev 0 pwl(0 20 78u 20 78.1u -20)
 .include $ROOT/bench/include/frontend.spice
 .include $ROOT/bench/include/logic_gates.spice
 
+* Gear integration with a 10 ns maximum step, under which these runs
+* complete at every corner, where the front end's setting stops at slow and
+* fast (note on stalled time steps).
+.options method=gear
+
 .ic v(xch.vint)=0.5
 
 .control

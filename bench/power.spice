@@ -23,7 +23,7 @@ Vlev lev 0 20
 .control
 set num_threads=1
 save cmp int_en ref_pos ref_neg vdd_src i(vdd) i(vbuf)
-tran 10n 31u 0 10n
+tran 10n 31u 0 50n
 
 * the first whole frame, from the first integrate start to the second
 let supply = v(vdd_src)[0]

@@ -73,35 +73,32 @@ the count corrected by the change of vint between integrate starts.
 4 Characteristics
 =================
 
-The figures in the following table come from the schematic with the kit's
-corner models, junction areas and estimated wire loads. No layout is drawn
-yet. Run A is the whole sign-off run on commit 8f6a7b1 and run B the
-whole-circuit benches on commit 889b859, both listed in the README. Run C
-is the power bench on commit d07563a, with the conveyor from its extracted
-layout and the logic as kit-cell transistors (analog 14.63 uW, buffers
-0.05 uW, logic 12.25 uW). Each
-figure is the worst over the corners tt (1.2 V, 27 C), slow (ss, 1.08 V,
-0 C) and fast (ff, 1.32 V, 70 C), over 16 or 30 fixed-seed mismatch samples
-where the row has them.
+The figures in the following table come from ngspice with the kit's corner
+models. The conveyor is simulated from its extracted layout (capacitance
+only), and the integrator, comparator and bias block from their schematics
+with junction areas and estimated wire loads. The runs are named as in the
+README: E is the sign-off run of the block benches on commit eadbfc5, G the
+conversion decks, R the trim and ripple benches, P the power bench and S the
+sequence. Each figure is the worst over the corners tt (1.2 V, 27 C), slow
+(ss, 1.08 V, 0 C) and fast (ff, 1.32 V, 70 C), over 16 or 30 fixed-seed
+mismatch samples where the row has them.
 
 =================================  ====================  =================  ===
 parameter                          condition             value              run
 =================================  ====================  =================  ===
-copy error, DEM on                 +/-50 nA              0.77 % max         A
-copy error, DEM on                 +/-1 nA               53.9 pA max        A
-copy error, DEM off                +/-50 nA              3.57 % max         A
-gain asymmetry                     +/-40 nA              0.73 % max         A
-untrimmed gain, whole circuit      +/-20 nA              -1.84 to -1.00 %   B
-untrimmed gain error               +40 nA, tt            -1.50 LSB          A
-WE potential error                 0 nA, 3 sigma         2.96 mV            A
-potentiostat phase margin          0, +/-1, +/-50 nA     76.9 deg min       A
-local loop phase margin            1 and 50 nA           50.4 deg min       A
-bias start-up to 2 %               10 us and 1 ms ramps  10.7 us max        A
-supply power, logic included       tt, +20 nA            26.94 uW           C
-code shift under supply ripple     20 nA, 50 mV square   2 LSB              B
-WE step per 50 mV supply step      20 nA                 8.5 to 21 uV       B
-input noise folded into the code   1 nA, 1 kHz           273 pA max         A
-input noise, plain 1 kHz integral  1 nA                  28.7 pA max        A
+copy error, DEM on                 +/-50 nA              0.38 % max         E
+copy error, DEM on                 +/-1 nA               74.5 pA max        E
+copy error, DEM off                +/-50 nA              2.88 % max         E
+gain asymmetry                     +/-40 nA              1.12 % max         E
+untrimmed gain, whole circuit      +/-20 nA              -1.90 to -0.68 %   G
+WE potential error                 0 nA, 3 sigma         2.70 mV            E
+potentiostat phase margin          0, +/-1, +/-50 nA     74.6 deg min       E
+local loop phase margin            1 and 50 nA           53.3 deg min       E
+bias start-up to 2 %               10 us and 1 ms ramps  12.2 us max        E
+supply power, logic included       tt, +20 nA            @POWER@            P
+code shift under supply ripple     20 nA, 50 mV square   2 LSB at tt        R
+input noise folded into the code   1 nA, 1 kHz           247 pA max         E
+input noise, plain 1 kHz integral  1 nA                  28.8 pA max        E
 =================================  ====================  =================  ===
 
 The noise of a clocked circuit cannot be simulated in ngspice, whose devices
@@ -109,6 +106,28 @@ are silent in transient. Both noise figures are estimates from .noise of the
 conveyor. The folded figure weights the output noise by the 12.8 us
 integrate window and refers it to a 1 kHz band of codes. The plain figure is
 the 1 kHz integral that the specification's stretch row names.
+
+The conveyor's rows are compared between its schematic (run H of the README,
+with estimated wire loads) and its extracted layout (run E) in the following
+table. Three values are tt, slow and fast, and one value is the worst over
+the corners. The drawn conveyor measures 144.4 um by 126.5 um (18 267 um2).
+
+==========================  ========  =====================  =====================
+row                         limit     schematic              extracted
+==========================  ========  =====================  =====================
+copy error at +/-50 nA      1 %       0.14, 0.12, 0.58 %     0.17, 0.18, 0.38 %
+copy error at +/-1 nA       50 pA     23.5, 19.4, 37.5 pA    28.7, 35.5, 74.5 pA
+WE error, 3 sigma           12 mV     -2.45 mV               -2.70 mV
+potentiostat phase margin   50 deg    76.6 deg               79.97, 74.64, 84.74 deg
+local loop phase margin     45 deg    55.5 deg               60.5, 53.3, 56.7 deg
+gain asymmetry              3 %       1.33 %                 0.93, 1.10, 1.12 %
+input noise (stretch)       30 pA     241 to 247 pA          246.2, 247.5, 245.9 pA
+==========================  ========  =====================  =====================
+
+The layout doubles the copy error at 1 nA at the fast corner. The extracted
+NMOS output regulator carries a systematic offset (-0.5 to -1.6 mV mean over
+the samples) that the schematic's skew had centred, and the DEM settling
+error has a mean near -15 pA.
 
 5 Verification
 ==============
@@ -118,10 +137,13 @@ with every analog block as transistors and the logic as XSPICE gates from
 its synthesised netlist. The conversion logic is checked in Icarus by a
 self-checking bench around a first real-number model and by a reset test,
 and it goes through the stock OpenROAD flow with no violation and positive
-slack at both Liberty corners.
+slack at both Liberty corners. The conveyor's layout passes the kit's DRC
+and matches its schematic in LVS.
 
 The following items are open and stand in signoff/pending. The 1 nA copy
-error misses at the fast corner. The ripple row misses by 1 LSB, and the
-rippled run at tt stops on 'timestep too small'. The trimmed gain has no
-complete figure yet. The model, the ENOB bench, the conveyor layout and
-the planted faults that need them are not built.
+error misses at the fast corner on the extracted conveyor. Whole-circuit
+runs can stop on 'timestep too small' at a strobe edge, where the device
+evaluation returns NaN, so the trimmed gain, the ripple row@SEQOPEN@ have no
+complete figure. The ripple row misses by 1 LSB at tt. The model, its
+agreement row, the ENOB bench and the planted fault that moves the model are
+not built.

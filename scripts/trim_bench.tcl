@@ -132,7 +132,7 @@ proc bench::held {code} {
         file mkdir $folder
         set path [file join $folder held.spice]
         deck::write $template $path $vdd $temp [trim_bits $code] \
-            "tran 10n 90u 0 10n\nwrdata frames.dat [join $vectors { }]"
+            "tran 10n 90u 0 50n\nwrdata frames.dat [join $vectors { }]"
         lappend decks $path
     }
     deck::run_all $decks
@@ -171,7 +171,7 @@ proc bench::main {} {
     # the first frame starts after the bias settles and vint is acquired,
     # later at the slow corner; look in 5 us steps, ten at the most
     send "stop when time > 3u"
-    send "tran 10n 400u 0 10n"
+    send "tran 10n 400u 0 50n"
     set starts {}
     for {set look 1} {$look <= 10 && [llength $starts] == 0} {incr look} {
         if {$look > 1} {

@@ -8,11 +8,11 @@
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* Gear integration with a 10 ns maximum step in every whole-circuit deck.
-* ngspice can fail every step after a dac_bridge event (a strobe edge), and
-* this setting completed every run of the present netlist where trapezoidal
-* integration and longer steps did not.
-.options method=gear
+* Trapezoidal integration and a 10 TOhm shunt on every node. ngspice can
+* fail every step after a dac_bridge event at a strobe edge, with a NaN
+* iterate, whatever the setting. This one is the cheapest per frame, and a
+* deck that needs another sets its own after this file.
+.options method=trap rshunt=1e13
 
 * ------------------------------------------------------------------------------
 * Electrode, Randles cell
