@@ -177,11 +177,11 @@ keeps it open.
      - Not fixed. Wire loads on every comparator and integrator node did
        not end the stops. Every stop follows a dac_bridge event of the
        strobe, and the failed Newton iterate is NaN at every node that no
-       source drives, so the device evaluation fails there. The
-       whole-circuit decks now run with gear integration and a 10 ns
-       maximum step, which completes the conversion decks at every corner.
-       The sequence, trim and ripple runs still stop, and their rows stay
-       open in signoff/pending.
+       source drives, so the device evaluation fails there. The conversion
+       deck now runs gear integration with a 10 ns maximum step, which
+       completes it at every corner. The sequence, trim and ripple runs stop
+       in every setting tried, so they keep the cheapest (trapezoidal, 50 ns)
+       and their rows stay open in signoff/pending.
      - conversion, sequence, trim and ripple benches; note on stalled time
        steps
    * - FC-5
