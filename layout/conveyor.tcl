@@ -47,7 +47,7 @@ set devices {
 
     XPa2t     p     a2t       ibp_conv  VDD       VDD       1      10    1
     XPa2d     p     a2d       xn        a2t       a2t       6      10    2
-    XPa2o     p     cn2       dn2       a2t       a2t       5.8    10    2
+    XPa2o     p     cn2       dn2       a2t       a2t       5.96   10    2
     XNa2d1    n     a2d       a2d       a2d1      VSS       3      40    1
     XNa2d2    n     a2d1      a2d       a2d2      VSS       3      40    1
     XNa2d3    n     a2d2      a2d       a2d3      VSS       3      40    1
@@ -66,10 +66,10 @@ set devices {
     XSpd2     p     pd        demt      dp2       VDD       0.5    0.13  1
 
     XNa3t     n     a3t       ibn_conv  VSS       VSS       0.5    10    1
-    XNa3d     n     a3d       xp        a3t       VSS       4      10    2
-    XNa3o     n     a3o       dp2       a3t       VSS       4      10    2
-    XPa3d     p     a3d       a3d       VDD       VDD       6      10    2
-    XPa3o     p     a3o       a3d       VDD       VDD       6      10    2
+    XNa3d     n     a3d       xp        a3t       VSS       8      20    2
+    XNa3o     n     a3o       dp2       a3t       VSS       8      20    2
+    XPa3d     p     a3d       a3d       VDD       VDD       12     10    2
+    XPa3o     p     a3o       a3d       VDD       VDD       12     10    2
     XNf3      n     VDD       a3o       cp2       VSS       4      1     1
     XNf3s     n     cp2       ibn_conv  VSS       VSS       0.5    10    1
     XPcas2    p     iout      cp2       dp2       VDD       2      0.5   1
@@ -107,10 +107,10 @@ set arrays {
     mirAb     {XNmirA1 XNmirA2 XNmirA3 -}
     sw_n      {XSna1 XSna2 XSnb2 XSnb1}
 
-    a2d_top   {XNa2d1 XNa2d2}
-    a2o_top   {XNa2o2 XNa2o1}
-    a2o_bot   {XNa2o3 XNa2o4}
-    a2d_bot   {XNa2d4 XNa2d3}
+    a2d_top   {- XNa2d1 XNa2d2 -}
+    a2o_top   {- XNa2o2 XNa2o1 -}
+    a2o_bot   {- XNa2o3 XNa2o4 -}
+    a2d_bot   {- XNa2d4 XNa2d3 -}
     a2t       {XPa2t}
     a2_da     {- XPa2d}
     a2_oa     {XPa2o}
@@ -121,7 +121,8 @@ set arrays {
     mir_p     {- XPmirC XPmirC XPmirD XPmirD XPmirD XPmirD XPmirC XPmirC -}
     sw_p      {XSpc1 XSpc2 XSpd2 XSpd1}
     a3t       {XNa3t}
-    a3_pair   {- XNa3d XNa3o XNa3o XNa3d -}
+    a3_top    {- XNa3d XNa3o -}
+    a3_bot    {- XNa3o XNa3d -}
     a3_load   {- XPa3d XPa3o XPa3o XPa3d -}
     f3        {XNf3}
     f3s       {XNf3s}
@@ -168,14 +169,15 @@ set arrays {
 set floorplan {
     {{VSS  a2d_top}}
     {{VSS  a2o_top}}
-    {{VSS  a2o_bot nbias}}
-    {{VSS  a2d_bot sinkb vcp_n}}
+    {{VSS  a2o_bot}}
+    {{VSS  a2d_bot}}
     {{a2t  a2_da a2_oa a2_ob a2_db} {VDD a2t vcp_p}}
     {{VSS  mirAa mirBa}}
     {{VSS  mirBb mirAb}}
     {{VSS  sw_n inv_n pass_n inv3_n mn cas2 sink ncas ncasr nbat} {mid pbat_low}}
     {{VDD  sw_p inv_p pass_p inv3_p pbias pcas2 pcas pcasr} {tail inpair} {mid pbat_high} {we mp}}
-    {{VSS  a3_pair a3t f3s f3}}
+    {{VSS  a3_bot f3s f3 sinkb vcp_n}}
+    {{VSS  a3_top a3t nbias}}
     {{VDD  mir_p tail}}
     {{VDD  a3_load top}}
 }
@@ -207,6 +209,22 @@ proc kept_apart {one other} {
     return 0
 }
 
+# Risers of the same metal couple by their sides out to 8 um in the
+# extraction, far beyond the free column. A drain riser placed nearer the
+# DEM risers than its partner's picks up a few tenths of a femtofarad more
+# from one phase, so the two keep the full distance.
+proc riser_gap {one other} {
+    global noisy drains rule
+    foreach group $drains {
+        foreach {a b} [list $one $other $other $one] {
+            if {$a in $noisy && $b in $group} {return $rule(phase_gap)}
+            if {$a in [lrange $group 0 1] && $b in $group && $a ne $b} {return 1.8}
+        }
+    }
+    if {[kept_apart $one $other]} {return 1.8}
+    return 0.6
+}
+
 # ==============================================================================
 # Drawing rules
 # ==============================================================================
@@ -216,6 +234,7 @@ set rule(pitch_extra)  0.38   ;# finger pitch is l plus this
 set rule(gate_y)       0.22   ;# gate contact centre above the diffusion
 set rule(diff_y)      -0.095  ;# diffusion centre of a cell with top gate contacts only
 set rule(array_gap)    0.8
+set rule(dummy_l)      10.0   ;# longest dummy finger
 set rule(segment_gap)  2.5
 set rule(rail_below)   0.7    ;# rail centre below the diffusion
 set rule(track_pitch)  0.6
@@ -224,6 +243,7 @@ set rule(via_pad)      0.30
 set rule(stub_width)   0.2
 set rule(channel_gap)  0.7
 set rule(riser_pitch)  0.8
+set rule(phase_gap)    8.4    ;# DEM phase riser to mirror drain riser
 set rule(spine_width)  1.6
 set rule(spine_gap)    1.0
 
@@ -419,6 +439,7 @@ proc add_cell {row type w l nf name x} {
 # contact down to the rail, so that gate, source and drain sit on the rail.
 proc add_dummy {row type w l name x} {
     global covers rule
+    set l [expr {min($l, $rule(dummy_l))}]
     set pitch [expr {$l + $rule(pitch_extra)}]
     set dx [expr {$x + 0.15 + $pitch / 2.0}]
     add_cell $row $type $w $l 1 $name $dx
@@ -623,8 +644,7 @@ foreach net [lsort [array names points]] {
         set free 1
         foreach other $risers {
             lassign $other other_net cx oc1 oc2
-            set apart 0.6
-            if {[kept_apart $net $other_net]} {set apart 1.8}
+            set apart [riser_gap $net $other_net]
             if {abs($cx - $x) < $apart && $oc1 <= $c2 && $c1 <= $oc2} {set free 0; break}
         }
 
