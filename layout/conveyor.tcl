@@ -66,10 +66,10 @@ set devices {
     XSpd2     p     pd        demt      dp2       VDD       0.5    0.13  1
 
     XNa3t     n     a3t       ibn_conv  VSS       VSS       0.5    10    1
-    XNa3d     n     a3d       xp        a3t       VSS       8      20    2
-    XNa3o     n     a3o       dp2       a3t       VSS       8      20    2
-    XPa3d     p     a3d       a3d       VDD       VDD       12     10    2
-    XPa3o     p     a3o       a3d       VDD       VDD       12     10    2
+    XNa3d     n     a3d       xp        a3t       VSS       4      20    2
+    XNa3o     n     a3o       dp2       a3t       VSS       4      20    2
+    XPa3d     p     a3d       a3d       VDD       VDD       6      10    2
+    XPa3o     p     a3o       a3d       VDD       VDD       6      10    2
     XNf3      n     VDD       a3o       cp2       VSS       4      1     1
     XNf3s     n     cp2       ibn_conv  VSS       VSS       0.5    10    1
     XPcas2    p     iout      cp2       dp2       VDD       2      0.5   1

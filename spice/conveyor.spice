@@ -120,14 +120,14 @@ XSpd1    pd demb xp VDD           sg13_lv_pmos w=0.5u l=0.13u
 XSpd2    pd demt dp2 VDD          sg13_lv_pmos w=0.5u l=0.13u
 
 * output regulation, dp2 follows xp; 40 nA tail. Each swap moves the
-* charge of the PMOS drains across this offset, about 13 pA per mV of
-* error, so the pair is 160 um2 and the loads 120 um2 for a sigma near
-* 0.65 mV.
+* charge of the PMOS drains across this offset, about 13 pA of error per
+* mV, so the pair is 80 um2. A larger pair or larger loads slowed dp2 and
+* cost the loop its phase margin at the slow corner.
 XNa3t    a3t ibn_conv VSS VSS     sg13_lv_nmos w=0.5u l=10u
-XNa3d    a3d xp  a3t VSS          sg13_lv_nmos w=8u  l=20u ng=2
-XNa3o    a3o dp2 a3t VSS          sg13_lv_nmos w=8u  l=20u ng=2
-XPa3d    a3d a3d VDD VDD          sg13_lv_pmos w=12u l=10u ng=2
-XPa3o    a3o a3d VDD VDD          sg13_lv_pmos w=12u l=10u ng=2
+XNa3d    a3d xp  a3t VSS          sg13_lv_nmos w=4u  l=20u ng=2
+XNa3o    a3o dp2 a3t VSS          sg13_lv_nmos w=4u  l=20u ng=2
+XPa3d    a3d a3d VDD VDD          sg13_lv_pmos w=6u  l=10u ng=2
+XPa3o    a3o a3d VDD VDD          sg13_lv_pmos w=6u  l=10u ng=2
 * 1 pF to VDD, because a3o must follow VDD on a supply step and a load to
 * VSS made the output lag the diode
 XCp2     a3o VDD cap_cmim w=26u l=26u
