@@ -89,20 +89,25 @@ set of 16 samples.
 
 Each attempt below was judged by the reduced deck of section 2.3 at every
 corner over the 16 samples (range of the error at 0 nA, which copy_error_1n
-exceeds by up to 2.5 pA), and the last two by the copy bench as well.
+exceeds by up to 2.5 pA), and the third by the copy bench as well.
 
-=================================================  ================  ================  ================
-change                                             fast              tt                slow
-=================================================  ================  ================  ================
-fingers stated, DEM risers apart (layout of        -91.9 to 9.7      -42.9 to 14.9     -27.6 to 28.4
-attempt 1, sizes of commit 0b87b52)
-NMOS pair 12u and 11.9u, PMOS pair 8u/20u, PMOS    -44.3 to 25.8     -44.9 to 22.1     -21.4 to 33.0
-loads 12u, load dummies
-NMOS pair back to 6u and 5.96u (commit 44d89c3)    -21.6 to 64.8     -25.7 to 37.7     -10.2 to 40.1
-=================================================  ================  ================  ================
+The table below lists them. The first two were not committed. The first
+states the fingers and keeps the DEM risers apart at the sizes of commit
+0b87b52. The second
+adds the load dummies, a 12u and 11.9u NMOS regulator pair, an 8u/20u PMOS
+regulator pair and 12u PMOS loads. The third returns the NMOS pair to 6u
+and 5.96u (commit 44d89c3).
 
-In the second attempt the larger NMOS pair halved the spread of its offset
-but loaded xn, and the tail of each DEM step grew to 30 pA per nA of state
+=======  ================  ================  ================
+attempt  fast (pA)         tt (pA)           slow (pA)
+=======  ================  ================  ================
+1        -91.9 to 9.7      -42.9 to 14.9     -27.6 to 28.4
+2        -44.3 to 25.8     -44.9 to 22.1     -21.4 to 33.0
+3        -21.6 to 64.8     -25.7 to 37.7     -10.2 to 40.1
+=======  ================  ================  ================
+
+In the second attempt the larger NMOS pair cut the spread of its offset by a
+third but loaded xn, and the tail of each DEM step grew to 30 pA per nA of state
 difference at tt. On the same draws, the 6u pair halved the spread at tt
 (sigma 12.2 against 19.9 pA). The third attempt gave copy_error_1n of
 66.9 pA at fast, sample 13 (copy bench, commit 44d89c3), a sample whose
