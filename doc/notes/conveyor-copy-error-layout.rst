@@ -125,7 +125,11 @@ faces the array. The PMOS regulator pair is 4u/20u (80 um2), drawn in two
 rows common-centroid with dummies, and its loads are unchanged. The skew of
 XPa2o is 0.7% (5.96u), which centres the error over the three corners. The
 local loop phase margin is then 48.5 deg at slow (loops bench, commit
-e1a7dfe).
+e1a7dfe). On the same commit the potentiostat loop keeps 74.8 deg (loop
+bench), the WE potential error is -3.79 mV at 3 sigma over 30 samples, the
+gain asymmetry 1.04 % over 16 samples (we and asym benches, worst at
+slow), and `signoff run signoff/conveyor.toml` passes DRC, LVS and its
+loop row. The block grew to 154 by 134 um (20,719 um2).
 
 The copy bench then gives the figures below on the extracted conveyor of
 commit e1a7dfe (`signoff sim signoff/linredox.toml copy --corner CORNER
