@@ -234,6 +234,9 @@ set rule(pitch_extra)  0.38   ;# finger pitch is l plus this
 set rule(gate_y)       0.22   ;# gate contact centre above the diffusion
 set rule(diff_y)      -0.095  ;# diffusion centre of a cell with top gate contacts only
 set rule(array_gap)    0.8
+# A dummy gives the end finger of an array the same diffusion and poly
+# neighbour as the inner ones. Beside the 40 um loads it is cut to 10 um,
+# since full-length dummies would widen the block by half.
 set rule(dummy_l)      10.0   ;# longest dummy finger
 set rule(segment_gap)  2.5
 set rule(rail_below)   0.7    ;# rail centre below the diffusion
