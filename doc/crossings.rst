@@ -133,3 +133,44 @@ extracted layout. The other blocks are schematics. Every row was met.
      - 100 us
      - 8.03 us
      - tt
+
+The third run was the same command on commit 45d5735, with the conveyor redrawn
+with the layout's finger split in its schematic, load dummies and the DEM
+risers kept clear of the mirror drains. Every row was met again, with the
+figures of the following table.
+
+.. list-table:: Third run, worst over the four corners
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Corner
+   * - WE error at 0 nA
+     - +/-4 mV
+     - -0.068 mV
+     - fast_hot_wcs
+   * - gp headroom at +50 nA, WE 0.4 V
+     - 0.1 V
+     - 0.113 V
+     - slow_cold_bcs
+   * - gn headroom at -50 nA, WE 0.6 V
+     - 0.15 V
+     - 0.211 V
+     - slow_cold_bcs
+   * - gain asymmetry
+     - 3 %
+     - 0.54 %
+     - slow_cold_bcs
+   * - comparator wrong decisions
+     - 0
+     - 0
+     - all
+   * - comparator delay
+     - 20 ns
+     - 1.82 ns
+     - slow_cold_bcs
+   * - bias settle time
+     - 100 us
+     - 8.03 us
+     - tt
