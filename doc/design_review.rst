@@ -152,12 +152,14 @@ keeps it open.
        the random offset of the NMOS output regulator, set by its load
        stacks, which are now four times longer (0.49 mV sigma against
        0.68 mV). The rest is DEM settling at xn. The schematic then read
-       37.5 pA at fast, but the extracted conveyor reads 74.5 pA there
-       (sample 5), with a systematic regulator offset of -0.5 to -1.6 mV
-       and a mean DEM settling error near -15 pA that the schematic did not
-       have. The row stays open in signoff/pending.
-     - copy bench (error terms printed beside the row); note on the copy
-       error at fast
+       37.5 pA at fast, but the first extracted conveyor read 74.5 pA there
+       (sample 5). The schematic now states the layout's finger split,
+       which moved the regulator offsets, the skew was re-centred, the DEM
+       phase risers keep clear of the mirror drains, the regulator loads
+       got dummies and the PMOS regulator pair grew. The extracted conveyor
+       reads 27.9 pA at fast.
+     - copy bench (error terms printed beside the row); notes on the copy
+       error at fast and on the copy error of the extracted conveyor
    * - FC-3
      - WE moved 8.5 to 21 uV per 50 mV supply step, and the code shifted
        2 LSB under ripple at slow and fast.
