@@ -224,5 +224,5 @@ keeps it open.
        any layout capacitance.
      - minor
      - The regulators' compensation was resized, and the vdump buffer load
-       raised to 15 pF. The extracted conveyor keeps 53.3 degrees at slow.
+       raised to 15 pF. The redrawn conveyor keeps 48.5 degrees at slow.
      - loops bench on the extracted conveyor
