@@ -138,3 +138,16 @@ node, so the NaN comes from the device evaluation (PSP 103 through OSDI, or
 a code model) and not from a stiff node. The kit-cell logic alone shows the
 same NaN iterate at its stops (the note on the logic's power), with no
 XSPICE model in the deck.
+
+5 Settings of the whole-circuit decks
+=====================================
+
+No fix at the cause lands. Since the stop is exact for a netlist and deck,
+every redraw of the conveyor moves it. The conversion deck runs gear
+integration with a 10 ns maximum step, which completed it at tt, slow and
+fast on the first drawn conveyor (conversion_gain -1.90 % worst). On the
+redrawn conveyor of commit ce4cdff the same setting stops at tt (129.65 us)
+and slow (73.50 us) and completes at fast (-0.81 %), so that row is open
+again. The sequence, ripple and trim decks stop in every setting tried, and
+keep the front end's trapezoidal integration with 50 ns steps, the cheapest
+per frame, where each run ends as early as the stop comes.
