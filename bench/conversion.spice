@@ -16,9 +16,9 @@ Vlev lev 0 pwl(0 20 78u 20 78.1u -20)
 .include $ROOT/bench/include/frontend.spice
 .include $ROOT/bench/include/logic_gates.spice
 
-* Gear integration with a 10 ns maximum step, under which these runs
-* complete at every corner, where the front end's setting stops at slow and
-* fast (note on stalled time steps).
+* Gear integration with a 5 ns maximum step, under which these runs
+* complete at every corner, where the front end's setting and longer steps
+* stop (note on stalled time steps).
 .options method=gear
 
 .ic v(xch.vint)=0.5
@@ -28,7 +28,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save xch.vint int_en ref_pos ref_neg valid ovr c0 c1 c2 c3 c4 c5 c6 c7 lev
-tran 10n 150u 0 10n
+tran 5n 150u 0 5n
 wrdata frames.dat xch.vint int_en ref_pos ref_neg valid ovr c0 c1 c2 c3 c4 c5 c6 c7 lev
 rusage time
 .endc

@@ -143,11 +143,23 @@ XSPICE model in the deck.
 =====================================
 
 No fix at the cause lands. Since the stop is exact for a netlist and deck,
-every redraw of the conveyor moves it. The conversion deck runs gear
-integration with a 10 ns maximum step, which completed it at tt, slow and
-fast on the first drawn conveyor (conversion_gain -1.90 % worst). On the
-redrawn conveyor of commit ce4cdff the same setting stops at tt (129.65 us)
-and slow (73.50 us) and completes at fast (-0.81 %), so that row is open
-again. The sequence, ripple and trim decks stop in every setting tried, and
+every redraw of the conveyor moves it. Gear integration with a 10 ns
+maximum step completed the conversion deck at tt, slow and fast on the first
+drawn conveyor (conversion_gain -1.90 % worst). On the redrawn conveyor of
+commit ce4cdff the conversion deck was run at the three corners with each
+setting of the following table.
+
+========================================  ==========  ==========  ==========
+setting                                   tt          slow        fast
+========================================  ==========  ==========  ==========
+trapezoidal, 50 ns maximum step           completes   75.20 us    131.35 us
+gear, 20 ns                               completes   130.45 us   102.25 us
+gear, 10 ns                               129.65 us   73.50 us    completes
+gear, 5 ns                                completes   completes   completes
+========================================  ==========  ==========  ==========
+
+The conversion deck now runs gear with a 5 ns maximum step, and
+conversion_gain reads -2.01 % worst (slow), at about 13 CPU minutes a
+corner. The sequence, ripple and trim decks stop in every setting tried, and
 keep the front end's trapezoidal integration with 50 ns steps, the cheapest
 per frame, where each run ends as early as the stop comes.
