@@ -76,30 +76,30 @@ the count corrected by the change of vint between integrate starts.
 The figures in the following table come from ngspice with the kit's corner
 models. The conveyor is simulated from its extracted layout (capacitance
 only), and the integrator, comparator and bias block from their schematics
-with junction areas and estimated wire loads. The runs are named as in the
-README: E is the sign-off run of the block benches on commit eadbfc5, G the
-conversion decks, R the trim and ripple benches, P the power bench and S the
-sequence. Each figure is the worst over the corners tt (1.2 V, 27 C), slow
-(ss, 1.08 V, 0 C) and fast (ff, 1.32 V, 70 C), over 16 or 30 fixed-seed
-mismatch samples where the row has them.
+with junction areas and estimated wire loads. All come from run CI of the
+README, the clean-clone run of commit cc4c9df. Each figure is the worst over
+the corners tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C) and fast (ff, 1.32 V,
+70 C), over 16 or 30 fixed-seed mismatch samples where the row has them.
 
-=================================  ====================  =================  ===
-parameter                          condition             value              run
-=================================  ====================  =================  ===
-copy error, DEM on                 +/-50 nA              0.38 % max         E
-copy error, DEM on                 +/-1 nA               74.5 pA max        E
-copy error, DEM off                +/-50 nA              2.88 % max         E
-gain asymmetry                     +/-40 nA              1.12 % max         E
-untrimmed gain, whole circuit      +/-20 nA              -1.90 to -0.68 %   G
-WE potential error                 0 nA, 3 sigma         2.70 mV            E
-potentiostat phase margin          0, +/-1, +/-50 nA     74.6 deg min       E
-local loop phase margin            1 and 50 nA           53.3 deg min       E
-bias start-up to 2 %               10 us and 1 ms ramps  12.2 us max        E
-supply power, logic included       tt, +20 nA            @POWER@            P
-code shift under supply ripple     20 nA, 50 mV square   2 LSB at tt        R
-input noise folded into the code   1 nA, 1 kHz           247 pA max         E
-input noise, plain 1 kHz integral  1 nA                  28.8 pA max        E
-=================================  ====================  =================  ===
+=================================  ====================  =================
+parameter                          condition             value
+=================================  ====================  =================
+copy error, DEM on                 +/-50 nA              0.49 % max
+copy error, DEM on                 +/-1 nA               27.9 pA max
+copy error, DEM off                +/-50 nA              3.17 % max
+gain asymmetry                     +/-40 nA              1.04 % max
+untrimmed gain, whole circuit      +/-20 nA              -2.01 to -0.81 %
+WE potential error                 0 nA, 3 sigma         3.79 mV
+potentiostat phase margin          0, +/-1, +/-50 nA     74.8 deg min
+local loop phase margin            1 and 50 nA           48.5 deg min
+bias start-up to 2 %               10 us and 1 ms ramps  12.2 us max
+supply power, logic included       tt, +20 nA            26.94 uW
+  analog share                     tt, +20 nA            14.63 uW
+  buffer share                     tt, +20 nA            0.05 uW
+  logic share, kit-cell logic      tt, +20 nA            12.25 uW
+input noise folded into the code   1 nA, 1 kHz           253 pA max
+input noise, plain 1 kHz integral  1 nA                  28.8 pA max
+=================================  ====================  =================
 
 The noise of a clocked circuit cannot be simulated in ngspice, whose devices
 are silent in transient. Both noise figures are estimates from .noise of the
@@ -108,26 +108,25 @@ integrate window and refers it to a 1 kHz band of codes. The plain figure is
 the 1 kHz integral that the specification's stretch row names.
 
 The conveyor's rows are compared between its schematic (run H of the README,
-with estimated wire loads) and its extracted layout (run E) in the following
-table. Three values are tt, slow and fast, and one value is the worst over
-the corners. The drawn conveyor measures 144.4 um by 126.5 um (18 267 um2).
+without wire loads) and its extracted layout (run CI) in the following
+table, with three values for tt, slow and fast, each the worst over the
+samples. The drawn conveyor measures 154 um by 134 um (20 719 um2).
 
-==========================  ========  =====================  =====================
-row                         limit     schematic              extracted
-==========================  ========  =====================  =====================
-copy error at +/-50 nA      1 %       0.14, 0.12, 0.58 %     0.17, 0.18, 0.38 %
-copy error at +/-1 nA       50 pA     23.5, 19.4, 37.5 pA    28.7, 35.5, 74.5 pA
-WE error, 3 sigma           12 mV     -2.45 mV               -2.70 mV
-potentiostat phase margin   50 deg    76.6 deg               79.97, 74.64, 84.74 deg
-local loop phase margin     45 deg    55.5 deg               60.5, 53.3, 56.7 deg
-gain asymmetry              3 %       1.33 %                 0.93, 1.10, 1.12 %
-input noise (stretch)       30 pA     241 to 247 pA          246.2, 247.5, 245.9 pA
-==========================  ========  =====================  =====================
+==========================  ========  ========================  ========================
+row                         limit     schematic                 extracted
+==========================  ========  ========================  ========================
+copy error at +/-50 nA      1 %       0.09, 0.08, 0.37 %        0.12, 0.15, 0.49 %
+copy error at +/-1 nA       50 pA     17.6, 21.2, 48.5 pA       25.2, 20.8, 27.9 pA
+WE error, 3 sigma           12 mV     -2.63, -2.69, -2.53 mV    -3.69, -3.79, -3.55 mV
+potentiostat phase margin   50 deg    81.3, 76.1, 86.1 deg      80.1, 74.8, 84.9 deg
+local loop phase margin     45 deg    60.5, 51.4, 56.7 deg      58.1, 48.5, 56.7 deg
+gain asymmetry              3 %       0.99, 1.06, 1.06 %        0.86, 1.04, 0.94 %
+input noise (stretch)       30 pA     248.2, 250.4, 247.9 pA    250.4, 252.7, 249.4 pA
+==========================  ========  ========================  ========================
 
-The layout doubles the copy error at 1 nA at the fast corner. The extracted
-NMOS output regulator carries a systematic offset (-0.5 to -1.6 mV mean over
-the samples) that the schematic's skew had centred, and the DEM settling
-error has a mean near -15 pA.
+The copy error at 1 nA rests on the mismatch draw at the fast corner, where
+it moves about 35 pA per mV of the NMOS output regulator's offset, so one
+sample in 16 can come near the limit.
 
 5 Verification
 ==============
@@ -140,10 +139,9 @@ and it goes through the stock OpenROAD flow with no violation and positive
 slack at both Liberty corners. The conveyor's layout passes the kit's DRC
 and matches its schematic in LVS.
 
-The following items are open and stand in signoff/pending. The 1 nA copy
-error misses at the fast corner on the extracted conveyor. Whole-circuit
+The following items are open and stand in signoff/pending. Whole-circuit
 runs can stop on 'timestep too small' at a strobe edge, where the device
-evaluation returns NaN, so the trimmed gain, the ripple row@SEQOPEN@ have no
-complete figure. The ripple row misses by 1 LSB at tt. The model, its
-agreement row, the ENOB bench and the planted fault that moves the model are
-not built.
+evaluation returns NaN, so the trimmed gain, the ripple row and the
+power-up sequence have no complete figure. The ripple row misses by 1 LSB
+at fast, where it completes. The model, its agreement row, the ENOB bench
+and the planted fault that moves the model are not built.

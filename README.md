@@ -37,73 +37,69 @@ holds it, and the integrator, comparator and bias block from their
 schematics with estimated wire loads. Worst means the worst value over the
 corners tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, wcs passives) and fast
 (ff, 1.32 V, 70 C, bcs passives) and, where the row has samples, over its
-fixed-seed mismatch samples. The runs are listed in the following table.
-
-| run | what was run | commit |
-|---|---|---|
-| E | `signoff run signoff/linredox.toml --only spec`, 27 min of wall time and 129 CPU minutes on 8 cores, whole-circuit decks with trapezoidal integration and a 50 ns maximum step | eadbfc5 |
-| G | `signoff sim signoff/linredox.toml conversion`, gear integration and a 10 ns maximum step, 12 CPU minutes a corner on a loaded machine | @G@ |
-| R | `signoff sim signoff/linredox.toml trim ripple`, gear integration and a 10 ns maximum step | @G@ |
-| P | `signoff sim signoff/linredox.toml power --corner tt`, gear integration and a 10 ns maximum step for the channel, the logic as kit-cell transistors | @P@ |
-| S | `signoff sim signoff/linredox.toml sequence --corner tt` with the integration settings of the table in the note on stalled time steps | @G@ |
-| H | `signoff sim` of the copy, we, loop, loops, asym and noise benches on the conveyor's schematic with estimated wire loads | 8ba85bd (tt), 81e0be6 (slow, fast) |
-| X | `signoff run signoff/crossings.toml --only lock,spec`, the crossings of the ranges (doc/crossings.rst) | abad1a0 |
-| CI | `.ci/run` on a clean clone, every configuration whole | @CI@ |
+fixed-seed mismatch samples. Run CI is `.ci/run` on a clean clone of commit
+cc4c9df, which runs every configuration whole. Run H is `signoff sim
+signoff/linredox.toml copy loop loops we asym noise --schematic` on the
+same conveyor (commit ce4cdff), and the crossings of the ranges are in
+[doc/crossings.rst](doc/crossings.rst).
 
 | row | limit | worst | where | run | status |
 |---|---|---|---|---|---|
-| copy_error_50n | 1 % | 0.38 % | fast, sample 5 | E | met |
-| copy_error_1n | 50 pA | 74.5 pA | fast, sample 5 | E | open |
-| copy_error_50n_dem_off (reported) | none | 2.88 % | fast | E | reported |
-| copy_error_1n_dem_off (reported) | none | 728 pA | fast | E | reported |
-| gain_error_trimmed | +/-1.37 LSB | @TRIM@ | | R | open |
-| gain_error_untrimmed (reported) | none | @UNTRIM@ | | R | reported |
-| gain_asymmetry | 3 % | 1.12 % | fast, sample 13 | E | met |
-| ripple_code_shift | 1 LSB | 2 LSB (exact code 1.17 LSB), slow run stops | tt | R | open |
-| we_potential_error | +/-12 mV | -2.70 mV (3 sigma) | slow, 30 samples | E | met |
-| loop_phase_margin | 50 deg | 74.6 deg | slow | E | met |
-| power | 40 uW | @POWER@ | tt | P | @POWERSTATUS@ |
+| copy_error_50n | 1 % | 0.49 % | fast | CI | met |
+| copy_error_1n | 50 pA | 27.9 pA | fast, sample 3 | CI | met |
+| copy_error_50n_dem_off (reported) | none | 3.17 % | slow | CI | reported |
+| copy_error_1n_dem_off (reported) | none | 1144 pA | fast | CI | reported |
+| gain_error_trimmed | +/-1.37 LSB | -0.34 LSB at the two held points that finish (fast, 1.32 V) | fast | CI | open |
+| gain_error_untrimmed (reported) | none | -0.73 LSB | fast (tt and slow stop) | CI | reported |
+| gain_asymmetry | 3 % | 1.04 % | slow | CI | met |
+| ripple_code_shift | 1 LSB | 2 LSB (exact code 1.49 LSB), tt and slow stop | fast | CI | open |
+| we_potential_error | +/-12 mV | -3.79 mV (3 sigma) | slow, 30 samples | CI | met |
+| loop_phase_margin | 50 deg | 74.8 deg | slow | CI | met |
+| power | 40 uW | 26.94 uW (analog 14.63, buffers 0.05, logic 12.25 as kit-cell transistors) | tt | CI | met |
 | model_agreement | 2 LSB | no model yet | | | open |
 | enob (stretch) | 7.0 bit | no model yet | | | open |
-| input_noise (stretch) | 30 pA | 247 pA folded into the code, 28.8 pA as a plain 1 kHz integral | slow, fast | E | missed |
-| conversion_sequence | 0 | @SEQ@ | tt | S | @SEQSTATUS@ |
-| conversion_gain | +/-10 % | -1.90 % | slow | G | met |
-| local_loop_phase_margin | 45 deg | 53.3 deg | slow | E | met |
-| bias_startup | 100 us | 12.2 us | slow, sample 12 | E | met |
-| logic_bench, logic_reset | 0 | 0, 0 | Icarus | E | met |
-| logic_setup_slack, logic_hold_slack | 0 ns | 28.52 ns, 0.118 ns | flow corners | E | met |
-| logic_route_violations | 0 | 0 | | E | met |
+| input_noise (stretch) | 30 pA | 253 pA folded into the code, 28.8 pA as a plain 1 kHz integral | slow, fast | CI | missed |
+| conversion_sequence | 0 | stops at 45.05 us | tt | CI | open |
+| conversion_gain | +/-10 % | -2.01 % | slow | CI | met |
+| local_loop_phase_margin | 45 deg | 48.5 deg | slow | CI | met |
+| bias_startup | 100 us | 12.2 us | slow | CI | met |
+| logic_bench, logic_reset | 0 | 0, 0 | Icarus | CI | met |
+| logic_setup_slack, logic_hold_slack | 0 ns | 28.52 ns, 0.118 ns | flow corners | CI | met |
+| logic_route_violations | 0 | 0 | | CI | met |
 
 The conveyor's rows from its schematic and from its extracted layout are
-compared in the following table. The drawn conveyor measures 144.4 um by
-126.5 um (18 267 um2, layout/conveyor.tcl on commit eadbfc5), and
-signoff/conveyor.toml judges its DRC, LVS and loop.
+compared in the following table, with three values for tt, slow and fast,
+each the worst over the samples. The drawn conveyor measures 154 um by
+134 um (20 719 um2). signoff/conveyor.toml passes its DRC (no violation),
+LVS (68 devices and 8 ports match), extraction (923 fF of wiring) and the
+potentiostat loop on the conveyor alone (74.8 deg at slow) in run CI.
 
-| row | limit | schematic (H) | extracted (E) |
+| row | limit | schematic (H) | extracted (CI) |
 |---|---|---|---|
-| copy_error_50n | 1 % | 0.14, 0.12, 0.58 % | 0.17, 0.18, 0.38 % |
-| copy_error_1n | 50 pA | 23.5, 19.4, 37.5 pA | 28.7, 35.5, 74.5 pA |
-| we_potential_error | +/-12 mV | -2.45 mV | -2.70 mV |
-| loop_phase_margin | 50 deg | 76.6 deg | 79.97, 74.64, 84.74 deg |
-| local_loop_phase_margin | 45 deg | 55.5 deg | 60.5, 53.3, 56.7 deg |
-| gain_asymmetry | 3 % | 1.33 % | 0.93, 1.10, 1.12 % |
-| input_noise (stretch) | 30 pA | 241 to 247 pA | 246.2, 247.5, 245.9 pA |
+| copy_error_50n | 1 % | 0.09, 0.08, 0.37 % | 0.12, 0.15, 0.49 % |
+| copy_error_1n | 50 pA | 17.6, 21.2, 48.5 pA | 25.2, 20.8, 27.9 pA |
+| we_potential_error, 3 sigma | +/-12 mV | -2.63, -2.69, -2.53 mV | -3.69, -3.79, -3.55 mV |
+| loop_phase_margin | 50 deg | 81.3, 76.1, 86.1 deg | 80.1, 74.8, 84.9 deg |
+| local_loop_phase_margin | 45 deg | 60.5, 51.4, 56.7 deg | 58.1, 48.5, 56.7 deg |
+| gain_asymmetry | 3 % | 0.99, 1.06, 1.06 % | 0.86, 1.04, 0.94 % |
+| input_noise (stretch) | 30 pA | 248.2, 250.4, 247.9 pA | 250.4, 252.7, 249.4 pA |
 
-Three values are tt, slow and fast, worst over the samples. One value is
-the worst over the corners. The layout doubles the 1 nA copy error at the
-fast corner, through a systematic offset of the NMOS output regulator
-(-0.5 to -1.6 mV mean over the samples, against a centred offset on the
-schematic) and a mean DEM settling error near -15 pA. That row stays open.
+The schematic carries no wire loads since the conveyor is drawn. The copy
+error of the drawn conveyor and its margin are discussed in
+doc/notes/conveyor-copy-error-layout.rst.
 
 Whole-circuit runs can stop on 'timestep too small' at a strobe edge. The
 stop is exact for a given netlist and deck, the failed Newton iterate is NaN
 at every node, and no setting ends it (doc/notes/channel-timestep.rst).
-Gear integration with a 10 ns maximum step completes the conversion decks
-at every corner, but the long sequence, the trim search at slow and the
-rippled run at slow still stop, so those rows have no complete figure. A
-conversion frame on the extracted conveyor costs about @FRAME@ s of CPU at
-tt with these settings (run G), against the plan's aim of 15 s. The open
-items, with their reasons, are in [signoff/pending](signoff/pending).
+The conversion deck runs gear integration with a 5 ns maximum step, which
+completes it at every corner of this conveyor. The sequence, trim and ripple
+decks stop in every setting tried and keep trapezoidal integration with
+50 ns steps, so those rows have no complete figure. A conversion frame on
+the extracted conveyor costs about 105 s of CPU at tt with the conversion
+deck's settings (run CI, 545 s for 5.2 frames) and about 69 s with the
+trapezoidal ones (the same deck on commit eadbfc5, 358 s), against the
+plan's aim of 15 s. The open items, with their reasons, are in
+[signoff/pending](signoff/pending).
 
 ## Set-up and use
 
@@ -122,7 +118,15 @@ stands in [signoff/pending](signoff/pending), the list of open items.
 | `make check` | what CI runs: builds everything, runs the unit tests, runs every configuration in signoff/ (linredox, conveyor, crossings) side by side and prints the open items |
 
 `.ci/run` installs the Debian packages it uses and calls `make check`.
-@CITIME@
+On a fresh clone of commit cc4c9df beside a read-only copy of ../shared,
+with an empty HOME, it took 41 minutes of wall time (2459 s) and 182 CPU
+minutes (10 894 s user, 50 s system) on this machine's 8 cores. It ended
+with SIGNOFF PASS for conveyor and crossings and SIGNOFF OPEN for linredox,
+whose failing rows all stand in signoff/pending, and exit 0. The CPU time
+is 2 minutes over the 180 that CI must stay within, and the largest shares
+are the copy bench (48 runs, about 50 CPU minutes), the kit-cell logic of
+the power bench (24 minutes), the conversion decks (26 minutes) and the trim
+search at fast.
 
 ## Layout of the project
 
@@ -130,6 +134,7 @@ stands in [signoff/pending](signoff/pending), the list of open items.
 |---|---|
 | spice/ | one subcircuit per block (conveyor, integrator, comparator, bias) and the channel |
 | rtl/ | conversion control and its d_cosim wrapper |
+| layout/ | Magic Tcl script that draws the conveyor, and the script of its plot |
 | model/ | real-number SystemVerilog model of the channel |
 | bench/ | ngspice decks, with the shared front end in bench/include |
 | scripts/ | trim search, command benches and measurements, in Tcl |
