@@ -168,9 +168,9 @@ keeps it open.
        small and its PMOS large, because the NMOS gate-drain capacitance
        coupled VDD onto gn; the PMOS regulator's capacitor returns to VDD;
        the vth unit is cascoded. WE now moves 1.8 to 3.6 uV per step on the
-       schematic. With the extracted conveyor the ripple bench reads a WE
-       step of 6.6 uV and a code shift of 2 LSB at tt, and 2.9 uV and 1 LSB
-       at fast, and its slow runs stop, so the row stays open.
+       schematic. On the extracted conveyor the rippled runs stop at tt and
+       slow, and fast reads a WE step of 3.0 uV and a code shift of 2 LSB
+       (clean-clone run of commit cc4c9df), so the row stays open.
      - supply bench (per-path WE step and charge), ripple bench
    * - FC-4
      - Whole-circuit runs stopped on 'timestep too small' at strobe ramps,
