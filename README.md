@@ -85,12 +85,13 @@ potentiostat loop on the conveyor alone (74.8 deg at slow) in run CI.
 | input_noise (stretch) | 30 pA | 248.2, 250.4, 247.9 pA | 250.4, 252.7, 249.4 pA |
 
 The schematic carries no wire loads since the conveyor is drawn. The copy
-error of the drawn conveyor and its margin are discussed in
-doc/notes/conveyor-copy-error-layout.rst.
+error of the drawn conveyor and its margin are discussed in the design note
+"Copy error at 1 nA on the extracted conveyor" (doc/notes).
 
 Whole-circuit runs can stop on 'timestep too small' at a strobe edge. The
 stop is exact for a given netlist and deck, the failed Newton iterate is NaN
-at every node, and no setting ends it (doc/notes/channel-timestep.rst).
+at every node, and no setting ends it (design note "Channel: whole-circuit
+runs stop on time step", sections 4 and 5).
 The conversion deck runs gear integration with a 5 ns maximum step, which
 completes it at every corner of this conveyor. The sequence, trim and ripple
 decks stop in every setting tried and keep trapezoidal integration with
