@@ -2,20 +2,12 @@
 # power.tcl    supply shares from the channel and logic runs
 # ==============================================================================
 
+source [file join [file dirname [file normalize [info script]]] deck.tcl]
+
 namespace eval power {
     # an ngspice number: no hexadecimal, infinity, NaN or padding
     variable number {-?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?}
     variable ramp   0.2e-9
-}
-
-proc power::slurp {path} {
-    if {![file exists $path]} {
-        error "power: no file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # ------------------------------------------------------------------------------
@@ -51,7 +43,7 @@ proc power::figures {text names} {
 # the analysis time that rusage reports in a run folder's log
 proc power::analysis_seconds {folder} {
     foreach path [glob -nocomplain -directory $folder *.log] {
-        if {[regexp -line {^Total analysis time \(seconds\) = (\S+)} [slurp $path] -> seconds]} {
+        if {[regexp -line {^Total analysis time \(seconds\) = (\S+)} [deck::slurp $path] -> seconds]} {
             return $seconds
         }
     }
@@ -107,7 +99,7 @@ proc power::blocks {currents analog_uw vdd {tolerance 0.01}} {
 # wr_singlescale and wr_vecnames.
 proc power::read_table {path names} {
     variable number
-    set lines [split [string trim [slurp $path]] "\n"]
+    set lines [split [string trim [deck::slurp $path]] "\n"]
     if {[llength $lines] < 3} {
         error "power: table $path has no data"
     }

@@ -22,7 +22,7 @@ proc power_bench::run_channel {folder vdd temp} {
     set path [file join $folder power.spice]
     deck::write [file join $deck::root bench power.spice] $path $vdd $temp $settings
     deck::run_all [list $path]
-    set log [power::slurp [file join $folder power.log]]
+    set log [deck::slurp [file join $folder power.log]]
     set found [power::figures $log {frame_start frame_end supply_avg buffer_avg}]
     dict set found table [power::read_table [file join $folder channel.dat] {cmp int_en ref_pos ref_neg}]
     return $found
@@ -85,7 +85,7 @@ proc power_bench::run_piece {folder vdd temp start stop sources restart} {
     deck::write [file join $deck::root bench power_logic.spice] $path $vdd $temp \
         [dict remove $settings trst] [piece_commands [expr {$stop - $start}]]
     catch {exec sh -c "cd $folder && exec ngspice -b power_logic.spice > power_logic.log 2>&1"}
-    set log [power::slurp [file join $folder power_logic.log]]
+    set log [deck::slurp [file join $folder power_logic.log]]
     set reached [expr {$start + [dict get [power::figures $log reached] reached]}]
     set table [power::read_table [file join $folder logic.dat] {i(vdd) l_int_en l_ref_pos l_ref_neg}]
     set seconds [power::analysis_seconds $folder]
@@ -95,7 +95,7 @@ proc power_bench::run_piece {folder vdd temp start stop sources restart} {
     if {![file exists [file join $folder checkpoint.ic]]} {
         return [list $start $table {} $seconds]
     }
-    lassign [power::restart_lines [power::slurp [file join $folder checkpoint.ic]] $::power_bench::driven] \
+    lassign [power::restart_lines [deck::slurp [file join $folder checkpoint.ic]] $::power_bench::driven] \
         checkpoint_time lines
     return [list [expr {$start + $checkpoint_time}] $table $lines $seconds]
 }

@@ -101,7 +101,7 @@ test table-short {a table cut in a line fails} -body {
 
 test table-missing {a missing table fails} -body {
     power::read_table [file join [temporaryDirectory] none.dat] cmp
-} -returnCodes error -match glob -result {power: no file*}
+} -returnCodes error -match glob -result {deck: no file*}
 
 test edges-both {rising and falling crossings, interpolated} -body {
     set edges [power::edges {0 10 20 30} {0 1.2 1.2 0} 0.6]
