@@ -136,7 +136,8 @@ extracted layout. The other blocks are schematics. Every row was met.
 
 The third run was the same command on commit 45d5735, with the conveyor redrawn
 with the layout's finger split in its schematic, load dummies and the DEM
-risers kept clear of the mirror drains. Every row was met again, with the
+risers kept clear of the mirror drains, and simulated from its extracted
+layout. Every row was met again, with the
 figures of the following table.
 
 .. list-table:: Third run, worst over the four corners

@@ -157,7 +157,7 @@ keeps it open.
        which moved the regulator offsets, the skew was re-centred, the DEM
        phase risers keep clear of the mirror drains, the regulator loads
        got dummies and the PMOS regulator pair grew. The extracted conveyor
-       reads 27.9 pA at fast.
+       reads 27.9 pA at fast (clean-clone run of commit cc4c9df).
      - copy bench (error terms printed beside the row); notes on the copy
        error at fast and on the copy error of the extracted conveyor
    * - FC-3
@@ -193,7 +193,8 @@ keeps it open.
        logic alone on the channel's comparator output, and adds the analog,
        buffer and logic shares. The kit-cell logic stops on the same NaN
        iterate, so it runs in pieces from checkpoints.
-     - power bench (26.94 uW at tt); note on the logic's power
+     - power bench (26.94 uW at tt, extracted conveyor, clean-clone run of
+       commit cc4c9df); note on the logic's power
    * - FC-6
      - The start-up bench judged settling against the last value of its own
        run, so a core that never starts passed.
@@ -224,5 +225,6 @@ keeps it open.
        any layout capacitance.
      - minor
      - The regulators' compensation was resized, and the vdump buffer load
-       raised to 15 pF. The redrawn conveyor keeps 48.5 degrees at slow.
+       raised to 15 pF. The redrawn conveyor keeps 48.5 degrees at slow
+       (extracted, clean-clone run of commit cc4c9df).
      - loops bench on the extracted conveyor

@@ -159,7 +159,7 @@ gear, 5 ns                                completes   completes   completes
 ========================================  ==========  ==========  ==========
 
 The conversion deck now runs gear with a 5 ns maximum step, and
-conversion_gain reads -2.01 % worst (slow), at about 13 CPU minutes a
-corner. The sequence, ripple and trim decks stop in every setting tried, and
+conversion_gain reads -2.01 % worst (slow, extracted conveyor, clean-clone
+run of commit cc4c9df), at about 9 CPU minutes a corner. The sequence, ripple and trim decks stop in every setting tried, and
 keep the front end's trapezoidal integration with 50 ns steps, the cheapest
 per frame, where each run ends as early as the stop comes.
