@@ -67,9 +67,10 @@ proc deck::write {source target vdd temp {overrides {}} {commands {}}} {
 }
 
 # Runs ngspice on each deck in its own folder, at most jobs at once
-# (LINREDOX_JOBS, 4 unless set), and fails when any of them fails or reports
-# an error.
+# (LINREDOX_JOBS, 4 unless set), starting the next as soon as one ends, and
+# fails when any of them fails or reports an error.
 proc deck::run_all {decks} {
+    variable ended
     set jobs 4
     if {[info exists ::env(LINREDOX_JOBS)]} {
         set jobs $::env(LINREDOX_JOBS)
@@ -78,18 +79,30 @@ proc deck::run_all {decks} {
         }
     }
     set failed {}
-    for {set first 0} {$first < [llength $decks]} {incr first $jobs} {
-        set running {}
-        foreach path [lrange $decks $first [expr {$first + $jobs - 1}]] {
+    set queue $decks
+    set running {}
+    while {[llength $queue] > 0 || [dict size $running] > 0} {
+        while {[llength $queue] > 0 && [dict size $running] < $jobs} {
+            set path [lindex $queue 0]
+            set queue [lrange $queue 1 end]
             set folder [file dirname $path]
             set name [file tail $path]
-            lappend running [list $path [open "|sh -c {cd $folder && exec ngspice -b $name > [file rootname $name].log 2>&1}" r]]
+            set channel [open "|sh -c {cd $folder && exec ngspice -b $name > [file rootname $name].log 2>&1}" r]
+            fconfigure $channel -blocking 0
+            fileevent $channel readable [list set ::deck::ended $channel]
+            dict set running $channel $path
         }
-        foreach job $running {
-            lassign $job path channel
-            if {[catch {close $channel} message]} {
-                lappend failed "$path: $message"
-            }
+        vwait ::deck::ended
+        set channel $ended
+        read $channel
+        if {![eof $channel]} {
+            continue
+        }
+        set path [dict get $running $channel]
+        dict unset running $channel
+        fconfigure $channel -blocking 1
+        if {[catch {close $channel} message]} {
+            lappend failed "$path: $message"
         }
     }
     foreach path $decks {

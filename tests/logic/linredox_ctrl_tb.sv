@@ -23,6 +23,7 @@ module linredox_ctrl_tb;
   logic [4:0] trim = 5'd16;
   logic       cmp, int_en, dem, ref_pos, ref_neg, strobe, valid, overrange;
   logic [7:0] code;
+  real        faradaic = 0.0;
 
   linredox_ctrl dut (
       .clk, .rst_n, .trim, .cmp, .int_en, .dem, .ref_pos, .ref_neg, .strobe,
@@ -30,7 +31,12 @@ module linredox_ctrl_tb;
   );
 
   linredox_model #(
-      .CONVEYOR_GAIN(GAIN),
+      .CDL            (0.0),
+      .RCT            (1e30),
+      .COPY_GAIN_POS_A(GAIN),
+      .COPY_GAIN_POS_B(GAIN),
+      .COPY_GAIN_NEG_A(GAIN),
+      .COPY_GAIN_NEG_B(GAIN),
       .IREF_POS     (IREF_POS),
       .IREF_NEG     (IREF_NEG),
       .CINT         (CINT),
@@ -38,6 +44,7 @@ module linredox_ctrl_tb;
       .CMP_DELAY    (CMP_DELAY),
       .VINT_START   (0.0)
   ) channel (
+      .faradaic,
       .int_en, .ref_pos, .ref_neg, .dem, .strobe, .cmp
   );
 
@@ -182,7 +189,7 @@ module linredox_ctrl_tb;
         next_current = step_na[step_index] * 1e-9;
         next_trim    = step_trim[step_index];
         trim         = 5'(step_trim[step_index]);
-        channel.set_current(next_current);
+        faradaic = next_current;
       end
     end
   end
@@ -220,7 +227,7 @@ module linredox_ctrl_tb;
       valid_frames[i] = 0;
     end
     next_current = step_na[0] * 1e-9;
-    channel.set_current(next_current);
+    faradaic = next_current;
 
     #(10 * PERIOD + 13.0) rst_n = 1'b1;
 

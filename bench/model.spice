@@ -1,0 +1,33 @@
+linredox model agreement, whole circuit at +20 nA
+
+* ==============================================================================
+* model.spice    transistor codes at +20 nA beside the model
+* ==============================================================================
+
+.param trst=0.5u
+.param trim4=1 trim3=0 trim2=0 trim1=0 trim0=0
+
+VDD  vdd_src 0 {vdd}
+Rvdd vdd_src vdd 0.5
+
+Vlev lev 0 20
+
+.include $ROOT/bench/include/frontend.spice
+.include $ROOT/bench/include/logic_gates.spice
+
+* gear with 5 ns steps, the conversion deck's setting (note on stalled time
+* steps)
+.options method=gear
+
+.ic v(xch.vint)=0.5
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save xch.vint int_en ref_pos ref_neg valid ovr c0 c1 c2 c3 c4 c5 c6 c7 lev
+tran 5n 88u 0 5n
+wrdata frames.dat xch.vint int_en ref_pos ref_neg valid ovr c0 c1 c2 c3 c4 c5 c6 c7 lev
+rusage time
+.endc
+.end
