@@ -16,9 +16,13 @@ namespace eval bench {
     variable trim_at   {1.2 27}
     variable vectors   {xch.vint int_en ref_pos ref_neg valid ovr c0 c1 c2 c3 c4 c5 c6 c7 lev}
 
-    # trims at which the untrimmed gains put the answer, both ends included
-    variable answers   {0 8 16 24 31}
-    variable readouts  16
+    # trims at which the untrimmed gains put the answer, both ends included;
+    # answers between two trims show the rounding to the nearest
+    variable answers   {0 5.4 13.7 16 22.3 31}
+
+    # the frame noise is about 2.6 LSB rms, so a readout of 16 codes would
+    # scatter by 0.65 LSB, nearly a trim step; 128 codes scatter by 0.23 LSB
+    variable readouts  128
 }
 
 # ------------------------------------------------------------------------------
@@ -90,7 +94,7 @@ proc bench::trim_on_model {folder params} {
         }
         incr converged
         set chosen [dict get $result trim]
-        set line [format "model trim: answer %2d, untrimmed %+7.3f LSB, trim %2d" $answer $untrimmed $chosen]
+        set line [format "model trim: answer %4.1f, untrimmed %+7.3f LSB, trim %2d" $answer $untrimmed $chosen]
         foreach point $held {
             lassign $point vdd temp
             set image [model::compile [file join $folder held_${answer}_${vdd}_${temp}.vvp] \
@@ -138,7 +142,9 @@ proc bench::main {} {
         puts [format "  %-22s %.6e" $name [dict get $own $name]]
     }
 
-    set image [model::compile [file join $folder model.vvp] $own $vdd]
+    # transistors are silent in a transient, so the model runs without its
+    # frame noise here
+    set image [model::compile [file join $folder model.vvp] $own $vdd {FRAME_NOISE 0.0}]
     set modelled [model::run $image +frames=3 +level_na=$level_na]
     set transistor [finish_transistors $job $vdd]
 
