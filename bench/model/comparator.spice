@@ -41,6 +41,8 @@ Cwire_strobe strobe 0 5f
 * ------------------------------------------------------------------------------
 
 Xcomparator vdd 0 vint vth strobe cmp ibn_cmp comparator
+
+* the four cell inputs on cmp in the synthesised logic
 Xload_inv   load_inv  cmp         vdd 0 sg13g2_inv_1
 Xload_xnor  load_xnor cmp 0       vdd 0 sg13g2_xnor2_1
 Xload_nand  load_nand cmp vdd     vdd 0 sg13g2_nand2_1

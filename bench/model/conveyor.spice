@@ -52,11 +52,8 @@ Xconveyor vdd 0 we vcmd iout dem ibp_conv ibn_conv conveyor
 
 .control
 set num_threads=1
-
-op
-let supply = v(vdd)
+let supply = @vdd[dc]
 set supply = "$&supply"
-destroy all
 
 * ------------------------------------------------------------------------------
 * Frame noise at 1 nA, dem low

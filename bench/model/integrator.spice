@@ -75,11 +75,8 @@ Rhold     hold      vint     1
 
 .control
 set num_threads=1
-save v(vdd)
-op
-let supply = v(vdd)
+let supply = @vdd[dc]
 set supply = "$&supply"
-destroy all
 save i(vhold) v(vint)
 
 * ------------------------------------------------------------------------------
@@ -140,8 +137,8 @@ end
 * Charge of one integrate window at 0 nA
 * ------------------------------------------------------------------------------
 * int_en is high for 128 cycles from 1 us, dem falls with it and rises at
-* cycle 64, as in a frame. vint floats from the .ic, and its change from
-* 0.5 us to 14.3 us is read.
+* cycle 64, as in a frame. vint floats from the .ic, and its change over the
+* span from 0.5 us to 14.3 us is read.
 alter rhold = 1e15
 alter @vint_en[pwl] = [ 0 0 1u 0 1.001u $supply 13.8u $supply 13.801u 0 ]
 alter @vdem[pwl] = [ 0 $supply 1u $supply 1.001u 0 7.4u 0 7.401u $supply ]
@@ -149,7 +146,7 @@ tran 10n 14.4u 0 50n
 meas tran vint_start find v(vint) at=0.5u
 meas tran vint_end   find v(vint) at=14.3u
 let vint_change = vint_end - vint_start
-let span = 13.8u
+let span        = 14.3u - 0.5u
 echo "vint_change = $&vint_change"
 echo "span = $&span"
 rusage time
