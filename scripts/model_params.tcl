@@ -101,9 +101,10 @@ proc model_params::figures {text names} {
 
 # Currents are in amperes with the signs of the decks: the conveyor's iout
 # current flows into its pin, and the integrator's figures flow into vint.
-# Swings are taken over 0.32 to 0.68 V. The switch charge is the change of
-# vint over its span, as charge on CINT, less the quiescent copy of each
-# half window and the leakage over the whole span.
+# Swings are taken over 0.32 to 0.68 V, and the copy conductance is the
+# mean of the two dem states. The switch charge is the change of vint over
+# its span, as charge on CINT, less the quiescent copy of each half window
+# and the leakage over the whole span.
 proc model_params::derive {figures} {
     variable input
     variable swing

@@ -249,6 +249,36 @@ test corner-garbled {a supply that is not a number fails} -body {
     model_params::corner_point
 } -returnCodes error -result {model_params: cannot read vdd from '.param vdd={1.08}'}
 
+test seconds-read {the analysis time of each deck, the last one printed} -body {
+    set folder [file join [temporaryDirectory] seconds]
+    foreach {deck text} {
+        conveyor   "Total analysis time (seconds) = 1.5\nTotal analysis time (seconds) = 4.96637\n"
+        integrator "Total analysis time (seconds) = 11.2189\n"
+        comparator "Total analysis time (seconds) = 22.7442\n"
+    } {
+        file mkdir [file join $folder $deck]
+        set channel [open [file join $folder $deck $deck.log] w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+    model_params::seconds $folder
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] seconds]
+} -result {conveyor 4.96637 integrator 11.2189 comparator 22.7442}
+
+test seconds-missing {a log without its analysis time fails} -body {
+    set folder [file join [temporaryDirectory] seconds]
+    foreach deck {conveyor integrator comparator} {
+        file mkdir [file join $folder $deck]
+        set channel [open [file join $folder $deck $deck.log] w]
+        puts $channel "vth = 0.496687"
+        close $channel
+    }
+    model_params::seconds $folder
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] seconds]
+} -returnCodes error -result {model_params: no analysis time in the conveyor log}
+
 test extract-no-header {a run without its corner header fails} -body {
     set ::env(SIGNOFF_HEADER) [file join [temporaryDirectory] none.spice]
     set ::env(SIGNOFF_NETLIST) [file join [temporaryDirectory] none_cells.spice]
