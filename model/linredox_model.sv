@@ -26,6 +26,10 @@ module linredox_model #(
 
     // integrator
     parameter real CINT                 = 4e-12,
+    parameter real C_IOUT               = 0.0,
+    parameter real C_REF_POS            = 0.0,
+    parameter real C_REF_NEG            = 0.0,
+    parameter real VDUMP                = 0.5,
     parameter real IREF_POS             = 56e-9,
     parameter real IREF_NEG             = 56e-9,
     parameter real IREF_POS_CONDUCTANCE = 0.0,
@@ -144,7 +148,20 @@ module linredox_model #(
   // Integrator
   // ===========================================================================
 
-  //   CINT dvint/dt = ref_pos I_REF+ - ref_neg I_REF- - int_en copy + leak
+  // Each switch joins its node to vint while on and parks it on vdump while
+  // off, so the capacitance on vint changes with the phase:
+  //   (CINT + C_IOUT int_en + C_REF_POS ref_pos + C_REF_NEG ref_neg) dvint/dt
+  //       = ref_pos I_REF+ - ref_neg I_REF- - int_en copy + leak
+  function automatic real capacitance(input logic en, input logic pos, input logic neg);
+    return CINT + (en === 1'b1 ? C_IOUT : 0.0) + (pos === 1'b1 ? C_REF_POS : 0.0)
+         + (neg === 1'b1 ? C_REF_NEG : 0.0);
+  endfunction
+
+  // a parked node of capacitance joined shares its charge with vint
+  task automatic join_node(input real joined, input real present);
+    vint = (present * vint + joined * VDUMP) / (present + joined);
+  endtask
+
   function automatic real vint_current();
     real current;
     current = LEAK + LEAK_CONDUCTANCE * (vint - VMID);
@@ -171,7 +188,7 @@ module linredox_model #(
 
     elapsed = now() - last_time;
     if (elapsed > 0.0) begin
-      vint = vint + vint_current() * elapsed / CINT;
+      vint = vint + vint_current() * elapsed / capacitance(en_held, pos_held, neg_held);
       if (vint < 0.0) vint = 0.0;
       if (vint > VDD) vint = VDD;
       advance_electrode(elapsed);
@@ -181,6 +198,13 @@ module linredox_model #(
     // switch charge and the frame's noise land as the window closes
     if (en_held === 1'b1 && int_en !== 1'b1)
       vint = vint + (SWITCH_CHARGE + FRAME_NOISE * standard_normal()) / CINT;
+
+    if (en_held !== 1'b1 && int_en === 1'b1)
+      join_node(C_IOUT, capacitance(1'b0, pos_held, neg_held));
+    if (pos_held !== 1'b1 && ref_pos === 1'b1)
+      join_node(C_REF_POS, capacitance(int_en, 1'b0, neg_held));
+    if (neg_held !== 1'b1 && ref_neg === 1'b1)
+      join_node(C_REF_NEG, capacitance(int_en, ref_pos, 1'b0));
 
     en_held       = int_en;
     pos_held      = ref_pos;
@@ -197,7 +221,7 @@ module linredox_model #(
 
   // vint now, for benches
   function automatic real voltage();
-    return vint + vint_current() * (now() - last_time) / CINT;
+    return vint + vint_current() * (now() - last_time) / capacitance(en_held, pos_held, neg_held);
   endfunction
 
   always #(TICK) advance();

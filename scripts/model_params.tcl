@@ -23,7 +23,7 @@ namespace eval model_params {
         }
         integrator {
             leak leak_swing iref_pos iref_pos_swing iref_neg iref_neg_swing
-            cint vint_change span
+            cint cint_integrate cint_ref_pos cint_ref_neg vdump vint_change span
         }
         comparator {
             vth trip_rise trip_fall delay_rise delay_fall
@@ -48,6 +48,10 @@ namespace eval model_params {
         IREF_POS_CONDUCTANCE  -1e-9     1e-9
         IREF_NEG_CONDUCTANCE  -1e-9     1e-9
         CINT                   3.2e-12  5e-12
+        C_IOUT                 0        200e-15
+        C_REF_POS              0        200e-15
+        C_REF_NEG              0        200e-15
+        VDUMP                  0.4      0.6
         LEAK                  -1e-9     1e-9
         LEAK_CONDUCTANCE      -1e-9     1e-9
         VTH                    0.4      0.6
@@ -144,6 +148,10 @@ proc model_params::derive {figures} {
         IREF_POS_CONDUCTANCE [expr {$iref_pos_swing / $swing}] \
         IREF_NEG_CONDUCTANCE [expr {$iref_neg_swing / $swing}] \
         CINT                 $cint \
+        C_IOUT               [expr {$cint_integrate - $cint}] \
+        C_REF_POS            [expr {$cint_ref_pos - $cint}] \
+        C_REF_NEG            [expr {$cint_ref_neg - $cint}] \
+        VDUMP                $vdump \
         LEAK                 $leak \
         LEAK_CONDUCTANCE     [expr {$leak_swing / $swing}] \
         VTH                  $vth \

@@ -77,7 +77,7 @@ Rhold     hold      vint     1
 set num_threads=1
 let supply = @vdd[dc]
 set supply = "$&supply"
-save i(vhold) v(vint)
+save i(vhold) v(vint) v(vdump)
 
 * ------------------------------------------------------------------------------
 * Currents into vint at 0.32, 0.5 and 0.68 V
@@ -88,8 +88,10 @@ save i(vhold) v(vint)
 dc vhold 0.32 0.68 0.18
 let leak       = i(vhold)[1]
 let leak_swing = i(vhold)[2] - i(vhold)[0]
+let vdump      = v(vdump)[1]
 echo "leak = $&leak"
 echo "leak_swing = $&leak_swing"
+echo "vdump = $&vdump"
 set off_plot = $curplot
 
 alter @vpos[pwl] = [ 0 $supply ]

@@ -26,6 +26,7 @@ dict set ideal IREF_POS 56e-9
 dict set ideal IREF_NEG 56e-9
 dict set ideal CINT 4e-12
 dict set ideal VTH 0.5
+dict set ideal VDUMP 0.5
 dict set ideal CMP_DELAY 20e-9
 
 proc frame_line {index code valid exact} {
@@ -184,6 +185,15 @@ test run-reference {I_REF+ of 28 nA doubles a positive code only} -body {
     set positive [dict get [lindex [model::run $image +frames=3 +level_na=20] end] exact]
     list [format %.2f $negative] [format %.2f $positive]
 } -result {-45.71 91.42}
+
+# 44 fF on iout joins vint during the integrate window only, so the window
+# moves vint by 4 / 4.044 of what CINT alone would, and the code follows to
+# 45.215; the node's share as it joins from vdump adds up to 0.02 LSB
+test run-iout-node {the iout node lowers the gain by C_IOUT / (CINT + C_IOUT)} -body {
+    set image [model::compile [file join $scratch model_iout.vvp] [dict replace $ideal C_IOUT 44e-15] 1.2]
+    set frames [model::run $image +frames=3 +level_na=20]
+    expr {abs([dict get [lindex $frames end] exact] - 45.215) < 0.02}
+} -result 1
 
 test compile-missing {a missing parameter fails} -body {
     model::compile [file join $scratch model_bad.vvp] [dict remove $ideal CINT] 1.2

@@ -80,6 +80,8 @@ set known {
     leak           20e-12    leak_swing    -0.72e-12  iref_pos       56e-9
     iref_pos_swing -0.36e-12 iref_neg      -55e-9     iref_neg_swing -1.08e-12
     cint           4e-12     vint_change    100e-6    span           13.8e-6
+    cint_integrate 4.044e-12 cint_ref_pos   4.02e-12  cint_ref_neg   4.03e-12
+    vdump          0.502
     vth            0.497     trip_rise      1.2e-3    trip_fall      0.8e-3
     delay_rise     2e-9      delay_fall     3e-9
     overdrive_rise 0.7e-3    overdrive_fall -0.7e-3
@@ -103,6 +105,10 @@ set answers {
     IREF_POS_CONDUCTANCE -1e-12
     IREF_NEG_CONDUCTANCE -3e-12
     CINT                  4e-12
+    C_IOUT                44e-15
+    C_REF_POS             20e-15
+    C_REF_NEG             30e-15
+    VDUMP                 0.502
     LEAK                  20e-12
     LEAK_CONDUCTANCE     -2e-12
     VTH                   0.497
@@ -138,7 +144,7 @@ test derive-missing {a figure left out fails} -body {
 
 test check-known {the known answers are plausible} -body {
     llength [model_params::check $derived]
-} -result 42
+} -result 50
 
 test check-range {a gain of 2 and a reference of the wrong sign both fail} -body {
     model_params::check [dict merge $derived {COPY_GAIN_POS_A 1.98 IREF_NEG -55e-9}]
@@ -165,7 +171,7 @@ test file-round-trip {write then read gives every value to seven digits} -body {
         set worst [expr {max($worst, abs([dict get $back $name] - $answer) / abs($answer))}]
     }
     list [llength $back] [expr {$worst < 1e-6}]
-} -result {42 1}
+} -result {50 1}
 
 test file-first-line {the first line names the script and the point} -body {
     set path [makeFile {} params.txt]
@@ -192,7 +198,7 @@ test file-truncated {a file cut inside its last value fails} -body {
     puts -nonewline $channel [string range $text 0 end-2]
     close $channel
     model_params::read $path
-} -returnCodes error -match glob -result {model_params: line 22 of * holds '1.400000e-1' for FRAME_NOISE}
+} -returnCodes error -match glob -result {model_params: line 26 of * holds '1.400000e-1' for FRAME_NOISE}
 
 test file-short {a file cut after a whole line fails} -body {
     set path [makeFile {} params.txt]
@@ -206,14 +212,14 @@ test file-repeated {a repeated name fails} -body {
     model_params::write $path $derived tt
     set text "[deck::slurp $path]VTH                    4.970000e-01\n"
     model_params::read [makeFile $text repeated.txt]
-} -returnCodes error -match glob -result {model_params: line 23 of * repeats VTH}
+} -returnCodes error -match glob -result {model_params: line 27 of * repeats VTH}
 
 test file-unknown-read {an unknown name fails} -body {
     set path [makeFile {} params.txt]
     model_params::write $path $derived tt
     set text [string map {CMP_DELAY CMP_LATENCY} [deck::slurp $path]]
     model_params::read [makeFile $text unknown.txt]
-} -returnCodes error -match glob -result {model_params: line 21 of * names an unknown parameter CMP_LATENCY}
+} -returnCodes error -match glob -result {model_params: line 25 of * names an unknown parameter CMP_LATENCY}
 
 test file-no-comment {a file without its generated line fails} -body {
     set path [makeFile {} params.txt]
