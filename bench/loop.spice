@@ -21,7 +21,7 @@ Xintegrator_load vdd 0 ibn_int vdump integrator_load
 Vcmd     vcmd_s 0      DC 0.5 AC 1
 Rcmd     vcmd_s vcmd   1k
 Vce      vce_s  0      0.5
-Rce      vce_s  vce    1k
+Rce      vce_s  vce    100
 
 * electrode, input current positive into WE
 Rs       we     e      5k

@@ -68,7 +68,7 @@ ifol_b 0 xint.q_p dc 0 ac 0
 Vcmd c_vcmd_s 0 0.5
 Rcmd c_vcmd_s c_vcmd 1k
 Vce c_vce_s 0 0.5
-Rce c_vce_s c_vce 1k
+Rce c_vce_s c_vce 100
 
 Rs c_we c_e 5k
 Cdl c_e c_vce 1n

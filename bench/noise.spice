@@ -19,7 +19,7 @@ Xintegrator_load vdd 0 ibn_int vdump integrator_load
 Vcmd     vcmd_s 0      0.5
 Rcmd     vcmd_s vcmd   1k      noisy=0
 Vce      vce_s  0      0.5
-Rce      vce_s  vce    1k      noisy=0
+Rce      vce_s  vce    100      noisy=0
 
 Rs       we     e      5k      noisy=0
 Cdl      e      vce    1n

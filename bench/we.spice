@@ -20,7 +20,7 @@ Xintegrator_load vdd 0 ibn_int vdump integrator_load
 Vcmd     vcmd_s 0      {vcmd}
 Rcmd     vcmd_s vcmd   1k
 Vce      vce_s  0      {vcmd}
-Rce      vce_s  vce    1k
+Rce      vce_s  vce    100
 
 * electrode, input current positive into WE
 Rs       we     e      5k
