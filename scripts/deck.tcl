@@ -68,7 +68,8 @@ proc deck::write {source target vdd temp {overrides {}} {commands {}}} {
 
 # Runs ngspice on each deck in its own folder, at most jobs at once
 # (LINREDOX_JOBS, 4 unless set), starting the next as soon as one ends, and
-# fails when any of them fails or reports an error.
+# fails when any of them fails or reports an error. Standard error goes to
+# its own file, because ngspice's notes there can land inside an echoed line.
 proc deck::run_all {decks} {
     variable ended
     set jobs 4
@@ -87,7 +88,7 @@ proc deck::run_all {decks} {
             set queue [lrange $queue 1 end]
             set folder [file dirname $path]
             set name [file tail $path]
-            set channel [open "|sh -c {cd $folder && exec ngspice -b $name > [file rootname $name].log 2>&1}" r]
+            set channel [open "|sh -c {cd $folder && exec ngspice -b $name > [file rootname $name].log 2> [file rootname $name].err}" r]
             fconfigure $channel -blocking 0
             fileevent $channel readable [list set ::deck::ended $channel]
             dict set running $channel $path
@@ -106,7 +107,7 @@ proc deck::run_all {decks} {
         }
     }
     foreach path $decks {
-        set log [slurp "[file rootname $path].log"]
+        set log "[slurp "[file rootname $path].log"]\n[slurp "[file rootname $path].err"]"
         foreach line [split $log "\n"] {
             if {[regexp {^\s*Error|[Tt]imestep too small|[Mm]ismatched XSPICE} $line]} {
                 lappend failed "$path: $line"

@@ -35,7 +35,7 @@ proc bench::start_transistors {folder vdd temp} {
     file mkdir $folder
     set path [file join $folder model.spice]
     deck::write [file join $deck::root bench model.spice] $path $vdd $temp
-    set channel [open "|sh -c {cd $folder && exec ngspice -b model.spice > model.log 2>&1}" r]
+    set channel [open "|sh -c {cd $folder && exec ngspice -b model.spice > model.log 2> model.err}" r]
     return [list $path $channel]
 }
 
@@ -45,7 +45,8 @@ proc bench::finish_transistors {job vdd} {
     if {[catch {close $channel} message]} {
         error "model bench: the transistor run failed: $message"
     }
-    set log [deck::slurp [file join [file dirname $path] model.log]]
+    set folder [file dirname $path]
+    set log "[deck::slurp [file join $folder model.log]]\n[deck::slurp [file join $folder model.err]]"
     foreach line [split $log "\n"] {
         if {[regexp {^\s*Error|[Tt]imestep too small|[Mm]ismatched XSPICE} $line]} {
             error "model bench: the transistor run said '$line'"
