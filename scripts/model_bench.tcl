@@ -125,8 +125,15 @@ proc bench::main {} {
 
     set job [start_transistors [file join $folder transistors] $vdd $temp]
 
-    # block benches at the corner's own point, the trim point and the held points
-    set points [lsort -unique [concat [list [list $vdd $temp] $trim_at] $held]]
+    # Block benches at the corner's own point, and at the typical corner also
+    # at the held points, for the production trim on the model. The trim
+    # runs there only, because the untrimmed gains it starts from already
+    # span more than the process corners do.
+    set typical [expr {[list $vdd $temp] eq $trim_at}]
+    set points [list [list $vdd $temp]]
+    if {$typical} {
+        set points [lsort -unique [concat $points $held]]
+    }
     set params [dict create]
     foreach point $points {
         lassign $point point_vdd point_temp
@@ -158,10 +165,14 @@ proc bench::main {} {
     puts "exact_difference_lsb = [format %.4f [dict get $result exact_difference]]"
     puts "frames_compared = [dict get $result compared]"
 
-    lassign [trim_on_model $folder $params] worst converged
-    puts "trim_converged = $converged"
-    puts "trim_searches = [llength $answers]"
-    puts "trimmed_error_lsb = [format %.4f $worst]"
+    if {$typical} {
+        lassign [trim_on_model $folder $params] worst converged
+        puts "trim_converged = $converged"
+        puts "trim_searches = [llength $answers]"
+        puts "trimmed_error_lsb = [format %.4f $worst]"
+    } else {
+        puts "model trim: run at the typical corner only"
+    }
 }
 
 if {[catch bench::main message]} {
