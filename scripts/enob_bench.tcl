@@ -90,7 +90,9 @@ proc bench::main {} {
     puts "enob_bits_quiet = [format %.3f [dict get $results quiet enob]]"
 }
 
-if {[catch bench::main message]} {
-    puts stderr $message
-    exit 1
+if {[file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch bench::main message]} {
+        puts stderr $message
+        exit 1
+    }
 }

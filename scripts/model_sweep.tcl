@@ -6,6 +6,7 @@
 set scripts [file dirname [file normalize [info script]]]
 source [file join $scripts model.tcl]
 source [file join $scripts model_params.tcl]
+source [file join $scripts enob_bench.tcl]
 
 namespace eval sweep {
     variable frames 34
@@ -137,10 +138,37 @@ proc sweep::dither {arguments} {
     close $channel
 }
 
+# ------------------------------------------------------------------------------
+# Codes of the ENOB record
+# ------------------------------------------------------------------------------
+
+# The ENOB bench's sine and record, with and without the frame noise, for
+# the spectrum plot.
+proc sweep::codes {arguments} {
+    if {[llength $arguments] != 3} {
+        error "usage: model_sweep.tcl codes PARAMETERS VDD FOLDER"
+    }
+    lassign $arguments parameters vdd folder
+    if {![model::number $vdd]} {
+        error "model_sweep: VDD is '$vdd'"
+    }
+    set params [model_params::read $parameters]
+    file mkdir $folder
+    set plusargs [list +frames=[expr {$bench::record + $bench::skip}] +sine_na=$bench::amplitude \
+        +sine_hz=[format %.6f [bench::frequency]]]
+    foreach {name noise} [list noisy [dict get $params FRAME_NOISE] quiet 0.0] {
+        set image [model::compile [file join $folder $name.vvp] $params $vdd [list FRAME_NOISE $noise]]
+        set codes [bench::codes [model::run $image {*}$plusargs]]
+        bench::write_codes [file join $folder codes_$name.txt] $codes
+        set result [model::enob $codes $bench::cycles]
+        puts [format "%s: ENOB %.3f bit, SINAD %.2f dB" $name [dict get $result enob] [dict get $result sinad_db]]
+    }
+}
+
 proc sweep::main {arguments} {
     set command [lindex $arguments 0]
-    if {$command ni {transfer dither}} {
-        error "usage: model_sweep.tcl transfer|dither ..."
+    if {$command ni {transfer dither codes}} {
+        error "usage: model_sweep.tcl transfer|dither|codes ..."
     }
     $command [lrange $arguments 1 end]
 }
