@@ -13,6 +13,7 @@ all: logic gates layout
 
 include rtl/logic.mk
 include doc/model.mk
+include doc/power.mk
 
 # ------------------------------------------------------------------------------
 # Logic as XSPICE gates, for the whole-circuit decks
