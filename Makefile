@@ -12,6 +12,7 @@ TCLSH   ?= tclsh
 all: logic gates layout
 
 include rtl/logic.mk
+include doc/datasheet.mk
 
 # ------------------------------------------------------------------------------
 # Logic as XSPICE gates, for the whole-circuit decks

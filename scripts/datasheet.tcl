@@ -1,0 +1,172 @@
+# ==============================================================================
+# datasheet.tcl    deck runs and result files of the datasheet sweeps
+# ==============================================================================
+
+source [file join [file dirname [file normalize [info script]]] deck.tcl]
+
+namespace eval datasheet {
+    variable running 0
+}
+
+# ------------------------------------------------------------------------------
+# Deck runs
+# ------------------------------------------------------------------------------
+
+# Runs ngspice on each deck in its own folder, at most jobs at once, each
+# under /usr/bin/time so that its CPU time is kept beside its log.
+proc datasheet::run_decks {decks {jobs 3}} {
+    variable running
+    set queue $decks
+    while {[llength $queue] > 0 || $running > 0} {
+        while {$running < $jobs && [llength $queue] > 0} {
+            start [lindex $queue 0]
+            set queue [lrange $queue 1 end]
+        }
+        vwait ::datasheet::running
+    }
+    set outcomes {}
+    foreach path $decks {
+        lappend outcomes [outcome $path]
+    }
+    return $outcomes
+}
+
+proc datasheet::start {path} {
+    variable running
+    set folder [file dirname $path]
+    set name [file tail $path]
+    set stem [file rootname $name]
+    set channel [open "|sh -c {cd $folder && exec /usr/bin/time -f '%U %S' -o $stem.cpu ngspice -b $name > $stem.log 2>&1}" r]
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list datasheet::finish $channel]
+    incr running
+}
+
+# ngspice exits non-zero on a stopped transient; the log tells why.
+proc datasheet::finish {channel} {
+    variable running
+    read $channel
+    if {[eof $channel]} {
+        fconfigure $channel -blocking 1
+        catch {close $channel}
+        incr running -1
+    }
+}
+
+# Status of one finished deck: complete, stopped (with the time of the stop)
+# or failed (with the line that says why), and its CPU seconds.
+proc datasheet::outcome {path} {
+    set stem [file rootname $path]
+    set result [dict create deck $path status complete stop {} reason {} cpu [cpu_seconds $stem.cpu]]
+    set log [deck::slurp $stem.log]
+    set stop [stop_time $log]
+    if {$stop ne ""} {
+        dict set result status stopped
+        dict set result stop $stop
+        return $result
+    }
+    foreach line [split $log "\n"] {
+        if {[regexp {^\s*(Error|ERROR|Fatal)\b|[Mm]ismatched XSPICE|simulation\(s\) aborted} $line]} {
+            dict set result status failed
+            dict set result reason [string trim $line]
+            return $result
+        }
+    }
+    if {![regexp {Simulation executed from \.control section} $log]} {
+        dict set result status failed
+        dict set result reason "ngspice did not finish its commands"
+    }
+    return $result
+}
+
+# Time of a transient that stopped on its minimum step, or an empty string.
+proc datasheet::stop_time {log} {
+    if {[regexp {[Tt]imestep too small;?\s*time\s*=\s*([-+0-9.eE]+)} $log -> time]} {
+        if {![string is double -strict $time]} {
+            error "datasheet: stop time '$time' is not a number"
+        }
+        return $time
+    }
+    if {[regexp {[Tt]imestep too small} $log]} {
+        error "datasheet: a stop without its time"
+    }
+    return {}
+}
+
+# User and system seconds from the last line that /usr/bin/time wrote.
+proc datasheet::cpu_seconds {path} {
+    if {![file exists $path]} {
+        error "datasheet: no CPU time at $path"
+    }
+    set lines [split [string trim [deck::slurp $path]] "\n"]
+    set fields [regexp -all -inline {\S+} [lindex $lines end]]
+    if {[llength $fields] != 2 || ![string is double -strict [lindex $fields 0]] \
+            || ![string is double -strict [lindex $fields 1]]} {
+        error "datasheet: $path holds no CPU time"
+    }
+    return [expr {[lindex $fields 0] + [lindex $fields 1]}]
+}
+
+# ------------------------------------------------------------------------------
+# Loop gain
+# ------------------------------------------------------------------------------
+
+# Unity-gain crossings of a loop gain given in dB with its unwrapped phase in
+# degrees, interpolated in log frequency. Each crossing is a pair of its
+# frequency and its phase margin, 180 plus the phase there.
+proc datasheet::crossings {frequencies gains phases} {
+    set count [llength $frequencies]
+    if {$count < 2 || [llength $gains] != $count || [llength $phases] != $count} {
+        error "datasheet: loop gain needs equal lists of two points or more"
+    }
+    foreach value [concat $frequencies $gains $phases] {
+        if {![string is double -strict $value]} {
+            error "datasheet: loop gain holds '$value'"
+        }
+    }
+    set result {}
+    for {set k 1} {$k < $count} {incr k} {
+        set g0 [lindex $gains [expr {$k - 1}]]
+        set g1 [lindex $gains $k]
+        if {($g0 > 0) == ($g1 > 0)} {
+            continue
+        }
+        set fraction [expr {$g0 / ($g0 - $g1)}]
+        set f0 [lindex $frequencies [expr {$k - 1}]]
+        set f1 [lindex $frequencies $k]
+        if {$f0 <= 0 || $f1 <= $f0} {
+            error "datasheet: frequencies must rise from above zero"
+        }
+        set frequency [expr {$f0 * pow($f1 / $f0, $fraction)}]
+        set p0 [lindex $phases [expr {$k - 1}]]
+        set p1 [lindex $phases $k]
+        lappend result [list $frequency [expr {180.0 + $p0 + $fraction * ($p1 - $p0)}]]
+    }
+    return $result
+}
+
+# ------------------------------------------------------------------------------
+# Result files
+# ------------------------------------------------------------------------------
+
+# First line of a result file: the script that wrote it, the command of the
+# run, its commit, and the views of the blocks.
+proc datasheet::provenance {generator command} {
+    set root $deck::root
+    set commit [string trim [exec git -C $root rev-parse --short=7 HEAD]]
+    set changes [exec git -C $root status --porcelain --untracked-files=no -- . \
+        ":(exclude)doc/results" ":(exclude)doc/*.png"]
+    if {[string trim $changes] ne ""} {
+        append commit " with local changes"
+    }
+    return "# $generator from `$command` on commit $commit, conveyor extracted from its layout (capacitance only), integrator, comparator and bias from their schematics"
+}
+
+# Folder of one bench at one corner inside a signoff sim output folder.
+proc datasheet::run_folder {run bench corner} {
+    set folder [file join $run spec $bench $corner]
+    if {![file isdirectory $folder]} {
+        error "datasheet: no run of $bench at $corner in $run"
+    }
+    return $folder
+}

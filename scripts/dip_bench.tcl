@@ -1,0 +1,271 @@
+# ==============================================================================
+# dip_bench.tcl    codes through supply dips below the range
+# ==============================================================================
+
+set scripts [file dirname [file normalize [info script]]]
+source [file join $scripts datasheet.tcl]
+source [file join $scripts frames.tcl]
+
+namespace eval dip {
+    variable period    100e-9
+    variable edge      0.2e-6
+    variable hold      3e-6
+    variable dips      {{0.9 92.4e-6} {0.7 207.6e-6}}
+    variable tolerance 1.5
+    variable settle_v  1e-3
+    variable template  [file join $deck::root bench supply_dip.spice]
+}
+
+# ------------------------------------------------------------------------------
+# Measurements
+# ------------------------------------------------------------------------------
+
+# Start and end of each dip, from the start of its falling edge to the end of
+# its rising edge.
+proc dip::spans {} {
+    variable dips
+    variable edge
+    variable hold
+    set result {}
+    foreach entry $dips {
+        lassign $entry level at
+        lappend result [list $level $at [expr {$at + 2 * $edge + $hold}]]
+    }
+    return $result
+}
+
+# Mean exact code of the valid frames that end before the first dip.
+proc dip::reference {frames first} {
+    set exact {}
+    foreach frame $frames {
+        if {[dict get $frame valid] && [dict get $frame next] <= $first} {
+            lappend exact [dict get $frame exact]
+        }
+    }
+    if {[llength $exact] == 0} {
+        error "dip: no valid frame before the first dip"
+    }
+    return [frames::mean $exact]
+}
+
+# Each frame with the dip it overlaps (or -) and whether it is wrong: valid,
+# with its integer code more than the tolerance from the reference. A code
+# dithers by one LSB around the exact code because the residue is carried.
+proc dip::classify {frames spans reference tolerance} {
+    set result {}
+    foreach frame $frames {
+        set overlap -
+        foreach span $spans {
+            lassign $span level from to
+            if {$from < [dict get $frame next] && $to > [dict get $frame start]} {
+                set overlap $level
+            }
+        }
+        set wrong [expr {[dict get $frame valid] && abs([dict get $frame code] - $reference) > $tolerance}]
+        lappend result [dict merge $frame [dict create dip $overlap wrong $wrong]]
+    }
+    return $result
+}
+
+# Largest deviation of a waveform from its value at a time before, over a
+# window, and the time after the window start from which it stays within
+# the band for good ({} if it never does by the end of the table).
+proc dip::excursion {times values before from to band} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "dip: waveform needs equal lists of two points or more"
+    }
+    set base [frames::value_at $times $values $before]
+    set peak 0.0
+    set last_out $from
+    foreach time $times value $values {
+        if {$time < $from} {
+            continue
+        }
+        set deviation [expr {$value - $base}]
+        if {$time <= $to && abs($deviation) > abs($peak)} {
+            set peak $deviation
+        }
+        if {abs($deviation) > $band} {
+            set last_out $time
+        }
+    }
+    if {$last_out >= [lindex $times end]} {
+        return [list $peak {}]
+    }
+    return [list $peak [expr {$last_out - $from}]]
+}
+
+proc dip::read_columns {path count} {
+    if {![file exists $path]} {
+        error "dip: no table at $path"
+    }
+    set lines [split [string trim [deck::slurp $path]] "\n"]
+    set columns {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend columns {}
+    }
+    foreach line [lrange $lines 1 end] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $count} {
+            error "dip: $path has a line of [llength $fields] fields"
+        }
+        for {set k 0} {$k < $count} {incr k} {
+            lset columns $k end+1 [lindex $fields $k]
+        }
+    }
+    return $columns
+}
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+proc dip::bench {} {
+    variable period
+    variable edge
+    variable hold
+    variable dips
+    variable tolerance
+    variable settle_v
+    variable template
+    set folder $::env(SIGNOFF_DIR)
+    set vdd $::env(SIGNOFF_VDD)
+    set overrides [dict create dip_edge $edge dip_hold $hold]
+    foreach entry $dips number {1 2} {
+        lassign $entry level at
+        dict set overrides dip$number $level
+        dict set overrides dip${number}_at $at
+    }
+    set deck [file join $folder supply_dip.spice]
+    deck::write $template $deck $vdd $::env(SIGNOFF_TEMP) $overrides
+    set outcome [lindex [datasheet::run_decks [list $deck] 1] 0]
+    set status [dict get $outcome status]
+    if {$status eq "failed"} {
+        error "dip: run failed: [dict get $outcome reason]"
+    }
+
+    set spans [spans]
+    set frames [frames::analyse [frames::read_table [file join $folder frames.dat]] $period $vdd]
+    set reference [reference $frames [lindex $spans 0 1]]
+    set frames [classify $frames $spans $reference $tolerance]
+    lassign [read_columns [file join $folder supply.dat] 4] times supply we vth
+
+    set channel [open [file join $folder dip.txt] w]
+    set stop [dict get $outcome stop]
+    puts $channel [format "run %s %s %.1f" $status [expr {$stop eq "" ? "-" : [format %.4f [expr {$stop * 1e6}]]}] [dict get $outcome cpu]]
+    puts $channel [format "reference %.3f" $reference]
+    foreach span $spans {
+        lassign $span level from to
+        if {$from > [lindex $times end]} {
+            continue
+        }
+        set lowest [tcl::mathfunc::min {*}[lrange $supply [lsearch -real -bisect $times $from] end]]
+        lassign [excursion $times $we $from $from $to $settle_v] we_peak we_settle
+        lassign [excursion $times $vth $from $from $to $settle_v] vth_peak vth_settle
+        puts $channel [format "dip %s %.4f %.4f %.4f %.3f %s %.3f %s" $level [expr {$from * 1e6}] [expr {$to * 1e6}] \
+            $lowest [expr {$we_peak * 1e3}] [settle_text $we_settle] [expr {$vth_peak * 1e3}] [settle_text $vth_settle]]
+    }
+    set number 0
+    set wrong 0
+    foreach frame $frames {
+        incr number
+        incr wrong [dict get $frame wrong]
+        puts $channel [format "frame %d %.4f %d %d %d %.3f %s %d" $number [expr {[dict get $frame start] * 1e6}] \
+            [dict get $frame code] [dict get $frame valid] [dict get $frame overrange] [dict get $frame exact] \
+            [dict get $frame dip] [dict get $frame wrong]]
+    }
+    close $channel
+    puts "run: $status"
+    puts "reference_exact = [format %.3f $reference]"
+    puts "wrong_valid_frames = $wrong"
+    puts "cpu_s = [format %.1f [dict get $outcome cpu]]"
+}
+
+proc dip::settle_text {value} {
+    if {$value eq ""} {
+        return never
+    }
+    return [format %.2f [expr {$value * 1e6}]]
+}
+
+# ------------------------------------------------------------------------------
+# Result table
+# ------------------------------------------------------------------------------
+
+proc dip::table {run command} {
+    variable edge
+    variable hold
+    variable tolerance
+    set lines [split [string trim [deck::slurp [file join [datasheet::run_folder $run supply_dip tt] dip.txt]]] "\n"]
+    set head {}
+    set dips {}
+    set frames {}
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} $line]
+        switch -- [lindex $fields 0] {
+            run {
+                lassign $fields -> status stop cpu
+                lappend head "# run: $status, stop at $stop us, $cpu s of CPU"
+            }
+            reference {
+                lappend head "# reference exact code (valid frames before the first dip): [lindex $fields 1]"
+            }
+            dip {
+                lappend dips [format "  %-7s %9s %9s %8s %9s %10s %10s %11s" {*}[lrange $fields 1 end]]
+            }
+            frame {
+                lappend frames [format "  %-6s %9s %5s %6s %10s %8s %5s %6s" {*}[lrange $fields 1 end]]
+            }
+            default {
+                error "dip: unknown line '$line'"
+            }
+        }
+    }
+    set out {}
+    lappend out [datasheet::provenance scripts/dip_bench.tcl $command]
+    lappend out "#"
+    lappend out "# Whole circuit at tt and +20 nA, logic as XSPICE gates (no supply of its"
+    lappend out "# own), gear integration with a 5 ns maximum step. VDD of the macro and its"
+    lappend out [format "# buffers falls from 1.2 V in %.1f us, holds %.1f us and rises in %.1f us. rst_n is" \
+        [expr {$edge * 1e6}] [expr {$hold * 1e6}] [expr {$edge * 1e6}]]
+    lappend out "# released once at 0.5 us and never asserted again."
+    lappend out {*}$head
+    lappend out "#"
+    lappend out "# dips: WE and vth deviation from their values before the dip, the largest"
+    lappend out "# while it lasts, and the time from its start until they stay within 1 mV"
+    lappend out [format "# %-7s %9s %9s %8s %9s %10s %10s %11s" level_v from_us to_us vdd_min_v we_peak_mv we_settle_us vth_peak_mv vth_settle_us]
+    lappend out {*}$dips
+    lappend out "#"
+    lappend out [format "# frames: wrong is a valid frame whose code is more than %.1f LSB from the reference" $tolerance]
+    lappend out [format "# %-6s %9s %5s %6s %10s %8s %5s %6s" frame start_us code valid overrange exact dip wrong]
+    lappend out {*}$frames
+    return [join $out "\n"]
+}
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+proc dip::main {argv} {
+    switch -- [lindex $argv 0] {
+        "" {
+            bench
+        }
+        table {
+            lassign $argv -> run command target
+            set channel [open $target w]
+            puts $channel [table $run $command]
+            close $channel
+        }
+        default {
+            error "dip: unknown mode '[lindex $argv 0]'"
+        }
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {dip::main $argv} message]} {
+        puts stderr $message
+        exit 1
+    }
+}
