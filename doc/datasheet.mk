@@ -43,10 +43,11 @@ supply-dip: all
 # Plots
 # ------------------------------------------------------------------------------
 
-$(VENV)/bin/python:
+$(VENV)/installed:
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet matplotlib numpy
+	touch $@
 
 # The plots read the committed tables only.
-plots: $(VENV)/bin/python
+plots: $(VENV)/installed
 	$(VENV)/bin/python doc/plots/plot.py $(RESULTS) doc

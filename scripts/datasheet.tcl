@@ -131,7 +131,7 @@ proc datasheet::crossings {frequencies gains phases} {
         if {($g0 > 0) == ($g1 > 0)} {
             continue
         }
-        set fraction [expr {$g0 / ($g0 - $g1)}]
+        set fraction [expr {double($g0) / ($g0 - $g1)}]
         set f0 [lindex $frequencies [expr {$k - 1}]]
         set f1 [lindex $frequencies $k]
         if {$f0 <= 0 || $f1 <= $f0} {

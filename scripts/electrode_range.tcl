@@ -17,7 +17,7 @@ namespace eval range {
     variable resistances {}
     variable capacitances {}
     for {set k 0} {$k <= 8} {incr k} {
-        lappend resistances [format %.4g [expr {500.0 * pow(10, $k / 4.0)}]]
+        lappend resistances [format %.0f [expr {500.0 * pow(10, $k / 4.0)}]]
     }
     for {set k 0} {$k <= 12} {incr k} {
         lappend capacitances [format %.4g [expr {100e-12 * pow(10, $k / 4.0)}]]
@@ -224,6 +224,36 @@ proc range::span {margins resistance limit} {
     return [list [lindex $best 0] [lindex $best end]]
 }
 
+# Smallest time constant Rs Cdl from which every point of the grid keeps the
+# margin at every corner, or {} when the largest one fails. Products within
+# 0.1 % count as equal, since the grid repeats them at other Rs and Cdl.
+proc range::time_constant {margins limit} {
+    variable corners
+    variable resistances
+    variable capacitances
+    set failing 0.0
+    set points {}
+    foreach resistance $resistances {
+        foreach capacitance $capacitances {
+            set product [expr {$resistance * $capacitance}]
+            lappend points $product
+            foreach corner $corners {
+                set degrees [dict get $margins [list $corner $resistance $capacitance]]
+                if {$degrees eq "none" || $degrees < $limit} {
+                    set failing [expr {max($failing, $product)}]
+                }
+            }
+        }
+    }
+    set result {}
+    foreach product $points {
+        if {$product > 1.001 * $failing && ($result eq "" || $product < $result)} {
+            set result $product
+        }
+    }
+    return $result
+}
+
 proc range::engineering {value unit} {
     foreach {scale prefix} {1e3 k 1 "" 1e-9 n 1e-12 p} {
         if {abs($value) >= $scale * 0.999} {
@@ -278,6 +308,15 @@ proc range::table {run command} {
             }
         }
         lappend out $row
+    }
+    lappend out "#"
+    foreach limit {45 50} {
+        set product [time_constant $margins $limit]
+        if {$product eq ""} {
+            lappend out "# $limit deg: not kept at the largest Rs Cdl of the grid"
+        } else {
+            lappend out [format "# %d deg: kept at every point of the grid with Rs Cdl of %.2f us or more" $limit [expr {$product * 1e6}]]
+        }
     }
     return [join $out "\n"]
 }
