@@ -67,20 +67,22 @@ proc dip::classify {frames spans reference tolerance} {
     return $result
 }
 
-# Largest deviation of a waveform from its value at a time before, over a
-# window, and the time after the window start from which it stays within
-# the band for good ({} if it never does by the end of the table).
-proc dip::excursion {times values before from to band} {
+# Largest deviation of a waveform from its value at a time before, from the
+# window start to its end, and the time from the window start after which it
+# stays within the band up to the limit ({} if it is still outside there).
+proc dip::excursion {times values before from to limit band} {
     if {[llength $times] != [llength $values] || [llength $times] < 2} {
         error "dip: waveform needs equal lists of two points or more"
     }
     set base [frames::value_at $times $values $before]
     set peak 0.0
     set last_out $from
+    set last_time $from
     foreach time $times value $values {
-        if {$time < $from} {
+        if {$time < $from || $time > $limit} {
             continue
         }
+        set last_time $time
         set deviation [expr {$value - $base}]
         if {$time <= $to && abs($deviation) > abs($peak)} {
             set peak $deviation
@@ -89,7 +91,7 @@ proc dip::excursion {times values before from to band} {
             set last_out $time
         }
     }
-    if {$last_out >= [lindex $times end]} {
+    if {$last_out >= $last_time} {
         return [list $peak {}]
     }
     return [list $peak [expr {$last_out - $from}]]
@@ -154,14 +156,18 @@ proc dip::bench {} {
     set stop [dict get $outcome stop]
     puts $channel [format "run %s %s %.1f" $status [expr {$stop eq "" ? "-" : [format %.4f [expr {$stop * 1e6}]]}] [dict get $outcome cpu]]
     puts $channel [format "reference %.3f" $reference]
-    foreach span $spans {
+    foreach span $spans number [indices $spans] {
         lassign $span level from to
         if {$from > [lindex $times end]} {
             continue
         }
-        set lowest [tcl::mathfunc::min {*}[lrange $supply [lsearch -real -bisect $times $from] end]]
-        lassign [excursion $times $we $from $from $to $settle_v] we_peak we_settle
-        lassign [excursion $times $vth $from $from $to $settle_v] vth_peak vth_settle
+        set limit [lindex $times end]
+        if {$number + 1 < [llength $spans]} {
+            set limit [lindex $spans [expr {$number + 1}] 1]
+        }
+        set lowest [tcl::mathfunc::min {*}[lrange $supply [lsearch -real -bisect $times $from] [lsearch -real -bisect $times $to]]]
+        lassign [excursion $times $we $from $from $to $limit $settle_v] we_peak we_settle
+        lassign [excursion $times $vth $from $from $to $limit $settle_v] vth_peak vth_settle
         puts $channel [format "dip %s %.4f %.4f %.4f %.3f %s %.3f %s" $level [expr {$from * 1e6}] [expr {$to * 1e6}] \
             $lowest [expr {$we_peak * 1e3}] [settle_text $we_settle] [expr {$vth_peak * 1e3}] [settle_text $vth_settle]]
     }
@@ -179,6 +185,14 @@ proc dip::bench {} {
     puts "reference_exact = [format %.3f $reference]"
     puts "wrong_valid_frames = $wrong"
     puts "cpu_s = [format %.1f [dict get $outcome cpu]]"
+}
+
+proc dip::indices {values} {
+    set result {}
+    for {set k 0} {$k < [llength $values]} {incr k} {
+        lappend result $k
+    }
+    return $result
 }
 
 proc dip::settle_text {value} {
@@ -231,8 +245,9 @@ proc dip::table {run command} {
     lappend out "# released once at 0.5 us and never asserted again."
     lappend out {*}$head
     lappend out "#"
-    lappend out "# dips: WE and vth deviation from their values before the dip, the largest"
-    lappend out "# while it lasts, and the time from its start until they stay within 1 mV"
+    lappend out "# dips: lowest VDD, and WE and vth deviation from their values before the dip,"
+    lappend out "# the largest while it lasts and the time from its start until they stay"
+    lappend out "# within 1 mV (up to the next dip or the end of the run)"
     lappend out [format "# %-7s %9s %9s %8s %9s %10s %10s %11s" level_v from_us to_us vdd_min_v we_peak_mv we_settle_us vth_peak_mv vth_settle_us]
     lappend out {*}$dips
     lappend out "#"

@@ -193,16 +193,21 @@ test dip-excursion {a 10 mV step that decays in 2 us settles within 1 mV after 4
         }
     }
     set step [lindex $times 50]
-    lassign [dip::excursion $times $values 4e-6 $step 8e-6 1e-3] peak settle
+    lassign [dip::excursion $times $values 4e-6 $step 8e-6 20e-6 1e-3] peak settle
     list [format %.1f [expr {$peak * 1e3}]] [format %.1f [expr {$settle * 1e6}]]
 } -result {-10.0 4.6}
 
 test dip-never-settles {a waveform still outside the band at the end never settles} -body {
-    lindex [dip::excursion {0 1 2 3} {0.5 0.5 0.6 0.6} 0 1 3 1e-3] 1
+    lindex [dip::excursion {0 1 2 3} {0.5 0.5 0.6 0.6} 0 1 3 3 1e-3] 1
 } -result {}
 
+test dip-settle-limit {a later excursion past the limit does not count} -body {
+    list [lindex [dip::excursion {0 1 2 3 4 5} {0.5 0.6 0.5 0.5 0.6 0.6} 0 0 2 3 1e-3] 1] \
+        [lindex [dip::excursion {0 1 2 3 4 5} {0.5 0.6 0.5 0.5 0.6 0.6} 0 0 2 5 1e-3] 1]
+} -result {1 {}}
+
 test dip-garbled {unequal time and value lists fail} -body {
-    dip::excursion {0 1 2} {0.5 0.5} 0 1 2 1e-3
+    dip::excursion {0 1 2} {0.5 0.5} 0 1 2 2 1e-3
 } -returnCodes error -result {dip: waveform needs equal lists of two points or more}
 
 cleanupTests
