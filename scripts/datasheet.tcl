@@ -149,9 +149,9 @@ proc datasheet::crossings {frequencies gains phases} {
 # Result files
 # ------------------------------------------------------------------------------
 
-# First line of a result file: the script that wrote it, the command of the
-# run, its commit, and the views of the blocks.
-proc datasheet::provenance {generator command} {
+# Commit of the project, marked when tracked files differ from it. Result
+# tables and plots are left out, since the runs write them.
+proc datasheet::commit {} {
     set root $deck::root
     set commit [string trim [exec git -C $root rev-parse --short=7 HEAD]]
     set changes [exec git -C $root status --porcelain --untracked-files=no -- . \
@@ -159,7 +159,33 @@ proc datasheet::provenance {generator command} {
     if {[string trim $changes] ne ""} {
         append commit " with local changes"
     }
-    return "# $generator from `$command` on commit $commit, conveyor extracted from its layout (capacitance only), integrator, comparator and bias from their schematics"
+    return $commit
+}
+
+# The commit is kept in the run folder when the run starts, because the
+# tables are written after it and the work tree may have moved on by then.
+proc datasheet::record_commit {folder} {
+    set channel [open [file join $folder commit.txt] w]
+    puts $channel [commit]
+    close $channel
+}
+
+# First line of a result file: the script that wrote it, the command of the
+# run, the commit the run started on, and the views of the blocks.
+proc datasheet::provenance {generator command folders} {
+    set commits {}
+    foreach folder $folders {
+        set path [file join $folder commit.txt]
+        if {![file exists $path]} {
+            error "datasheet: the run in $folder kept no commit"
+        }
+        lappend commits [string trim [deck::slurp $path]]
+    }
+    set commits [lsort -unique $commits]
+    if {[llength $commits] != 1} {
+        error "datasheet: the runs started on different commits: [join $commits {, }]"
+    }
+    return "# $generator from `$command` on commit [lindex $commits 0], conveyor extracted from its layout (capacitance only), integrator, comparator and bias from their schematics"
 }
 
 # Folder of one bench at one corner inside a signoff sim output folder.

@@ -131,6 +131,7 @@ proc dip::bench {} {
     variable settle_v
     variable template
     set folder $::env(SIGNOFF_DIR)
+    datasheet::record_commit $folder
     set vdd $::env(SIGNOFF_VDD)
     set overrides [dict create dip_edge $edge dip_hold $hold]
     foreach entry $dips number {1 2} {
@@ -210,7 +211,8 @@ proc dip::table {run command} {
     variable edge
     variable hold
     variable tolerance
-    set lines [split [string trim [deck::slurp [file join [datasheet::run_folder $run supply_dip tt] dip.txt]]] "\n"]
+    set folder [datasheet::run_folder $run supply_dip tt]
+    set lines [split [string trim [deck::slurp [file join $folder dip.txt]]] "\n"]
     set head {}
     set dips {}
     set frames {}
@@ -236,7 +238,7 @@ proc dip::table {run command} {
         }
     }
     set out {}
-    lappend out [datasheet::provenance scripts/dip_bench.tcl $command]
+    lappend out [datasheet::provenance scripts/dip_bench.tcl $command [list $folder]]
     lappend out "#"
     lappend out "# Whole circuit at tt and +20 nA, logic as XSPICE gates (no supply of its"
     lappend out "# own), gear integration with a 5 ns maximum step. VDD of the macro and its"

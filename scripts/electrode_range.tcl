@@ -132,6 +132,7 @@ proc range::bench {} {
     variable bench_rs
     variable bench_cdl
     set folder $::env(SIGNOFF_DIR)
+    datasheet::record_commit $folder
     set deck [file join $folder sweep.spice]
     write_deck $deck $::env(SIGNOFF_VDD) $::env(SIGNOFF_TEMP)
     set outcome [lindex [datasheet::run_decks [list $deck] 1] 0]
@@ -268,8 +269,12 @@ proc range::table {run command} {
     variable resistances
     variable capacitances
     set margins [collect $run]
+    set folders {}
+    foreach corner $corners {
+        lappend folders [datasheet::run_folder $run electrode_range $corner]
+    }
     set out {}
-    lappend out [datasheet::provenance scripts/electrode_range.tcl $command]
+    lappend out [datasheet::provenance scripts/electrode_range.tcl $command $folders]
     lappend out "#"
     lappend out "# Potentiostat loop phase margin in degrees, the worst over 0, +1, -1, +50"
     lappend out "# and -50 nA and over every unity crossing, with Rct 100 MOhm, from the loop"
@@ -340,7 +345,7 @@ proc range::gain_table {run command} {
         lappend columns [read_point [file join $folder [point_name $r $c $i]]]
     }
     set out {}
-    lappend out [datasheet::provenance scripts/electrode_range.tcl $command]
+    lappend out [datasheet::provenance scripts/electrode_range.tcl $command [list $folder]]
     lappend out "#"
     lappend out "# Potentiostat loop gain (dB) and phase (degrees) at tt, Rs 5 kOhm, Cdl 1 nF,"
     lappend out "# Rct 100 MOhm, for each input current."

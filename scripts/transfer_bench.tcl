@@ -44,6 +44,7 @@ proc transfer::bench {} {
     variable levels
     variable template
     set folder $::env(SIGNOFF_DIR)
+    datasheet::record_commit $folder
     set vdd $::env(SIGNOFF_VDD)
     set decks {}
     foreach level $levels {
@@ -94,7 +95,8 @@ proc transfer::bench {} {
 # ------------------------------------------------------------------------------
 
 proc transfer::table {run command} {
-    set lines [split [string trim [deck::slurp [file join [datasheet::run_folder $run transfer tt] transfer.txt]]] "\n"]
+    set folder [datasheet::run_folder $run transfer tt]
+    set lines [split [string trim [deck::slurp [file join $folder transfer.txt]]] "\n"]
     set runs {}
     set frames {}
     set total 0.0
@@ -118,7 +120,7 @@ proc transfer::table {run command} {
         }
     }
     set out {}
-    lappend out [datasheet::provenance scripts/transfer_bench.tcl $command]
+    lappend out [datasheet::provenance scripts/transfer_bench.tcl $command [list $folder]]
     lappend out "#"
     lappend out "# Whole circuit at tt, logic as XSPICE gates, gear integration with a 5 ns"
     lappend out "# maximum step, trim 16 (N = 128). Each level is its own run from reset, whose"

@@ -69,24 +69,23 @@ def electrode_range(results, target):
     for row in table:
         margin[capacitances.index(float(row[1])), resistances.index(float(row[0]))] = number(row[5])
 
-    r_edges = np.sqrt(np.array(resistances[:-1]) * np.array(resistances[1:]))
-    r_edges = np.concatenate(([resistances[0] ** 2 / r_edges[0]], r_edges, [resistances[-1] ** 2 / r_edges[-1]]))
-    c_edges = np.sqrt(np.array(capacitances[:-1]) * np.array(capacitances[1:]))
-    c_edges = np.concatenate(([capacitances[0] ** 2 / c_edges[0]], c_edges, [capacitances[-1] ** 2 / c_edges[-1]]))
-
     figure, axes = plt.subplots(figsize=SIZE)
-    mesh = axes.pcolormesh(r_edges / 1e3, c_edges * 1e9, margin, cmap="viridis", vmin=0, vmax=100, shading="flat")
-    figure.colorbar(mesh, ax=axes, label="worst phase margin (deg)")
     grid_r, grid_c = np.meshgrid(np.array(resistances) / 1e3, np.array(capacitances) * 1e9)
-    lines = axes.contour(grid_r, grid_c, margin, levels=[45, 50], colors=["white", "red"], linewidths=1.5)
-    axes.clabel(lines, fmt="%.0f deg", fontsize=8)
+    shade = axes.contourf(grid_r, grid_c, np.nan_to_num(margin, nan=-1), levels=np.arange(0, 105, 5),
+                          cmap="viridis", extend="both")
+    figure.colorbar(shade, ax=axes, label="worst phase margin (deg)")
+    axes.contour(grid_r, grid_c, margin, levels=[45], colors="white", linewidths=1.8)
+    axes.contour(grid_r, grid_c, margin, levels=[50], colors="red", linewidths=1.2, linestyles="--")
+    axes.plot(grid_r.ravel(), grid_c.ravel(), ".", color="black", markersize=1.5)
+    axes.plot([], [], color="white", linewidth=1.8, label="45 deg")
+    axes.plot([], [], color="red", linewidth=1.2, linestyle="--", label="50 deg")
     axes.plot(5, 1, marker="*", color="red", markersize=12, linestyle="none", label="bench electrode")
     axes.set_xscale("log")
     axes.set_yscale("log")
     axes.set_xlabel("solution resistance Rs (kOhm)")
     axes.set_ylabel("double-layer capacitance Cdl (nF)")
     axes.set_title("Potentiostat loop margin, worst of tt, slow, fast and 0, +-1, +-50 nA", fontsize=9)
-    axes.legend(loc="lower left", fontsize=8)
+    axes.legend(loc="lower right", fontsize=8, facecolor="lightgrey")
     save(figure, target / "electrode_range.png", results / "electrode_range.txt")
 
 
@@ -129,13 +128,16 @@ def transfer(results, target):
     valid = [row for row in frames if row[4] == "1"]
     invalid = [row for row in frames if row[4] == "0" and row[1] != "1"]
 
-    figure, axes = plt.subplots(figsize=SIZE)
+    figure, (axes, error) = plt.subplots(2, 1, figsize=(6.4, 6.0), sharex=True, height_ratios=(2, 1))
     span = np.linspace(-60, 60, 2)
     axes.plot(span, span * LSB_PER_NA, color="grey", linewidth=0.8, linestyle=":", label="ideal, 128/56 LSB per nA")
-    axes.plot([float(row[0]) for row in valid], [float(row[3]) for row in valid],
-              "o", markersize=5, fillstyle="none", label="transistors, code of valid frames")
-    axes.plot([float(row[0]) for row in valid], [float(row[6]) for row in valid],
-              "+", markersize=7, label="transistors, exact code")
+    error.axhline(0, color="grey", linewidth=0.8, linestyle=":")
+    levels = np.array([float(row[0]) for row in valid])
+    axes.plot(levels, [float(row[3]) for row in valid], "o", markersize=5, fillstyle="none",
+              label="transistors, code of valid frames")
+    axes.plot(levels, [float(row[6]) for row in valid], "+", markersize=7, label="transistors, exact code")
+    error.plot(levels, [float(row[3]) for row in valid] - levels * LSB_PER_NA, "o", markersize=5, fillstyle="none")
+    error.plot(levels, [float(row[6]) for row in valid] - levels * LSB_PER_NA, "+", markersize=7)
     if invalid:
         axes.plot([float(row[0]) for row in invalid], [float(row[3]) for row in invalid],
                   "x", color="red", label="transistors, frame not valid")
@@ -144,6 +146,7 @@ def transfer(results, target):
     if model_path.exists():
         model = np.array([[float(value) for value in row] for row in rows(model_path)])
         axes.plot(model[:, 0], model[:, 1], color="black", linewidth=1, label="model")
+        error.plot(model[:, 0], model[:, 1] - model[:, 0] * LSB_PER_NA, color="black", linewidth=1)
         title = "Transfer at tt: transistors and model"
     else:
         title = "Transfer at tt: transistors only, no model curve (transfer_model.txt absent)"
@@ -152,9 +155,11 @@ def transfer(results, target):
     if stopped:
         title += "\nruns stopped: " + ", ".join(stopped)
     axes.set_title(title, fontsize=9)
-    axes.set_xlabel("input current (nA)")
     axes.set_ylabel("code (LSB)")
-    axes.grid(True, linewidth=0.3)
+    error.set_ylabel("code - ideal (LSB)")
+    error.set_xlabel("input current (nA)")
+    for panel in (axes, error):
+        panel.grid(True, linewidth=0.3)
     axes.legend(fontsize=7, loc="upper left")
     save(figure, target / "transfer.png", results / "transfer.txt")
 

@@ -158,6 +158,28 @@ test cpu-missing {a run without its CPU time fails} -body {
     datasheet::cpu_seconds [file join $::work none.cpu]
 } -returnCodes error -match glob -result {datasheet: no CPU time at *}
 
+test provenance-commit {the first line names the commit the run kept} -body {
+    foreach corner {tt slow} {
+        file mkdir [file join $::work $corner]
+        set channel [open [file join $::work $corner commit.txt] w]
+        puts $channel "abc1234"
+        close $channel
+    }
+    datasheet::provenance scripts/x.tcl "make x" [list [file join $::work tt] [file join $::work slow]]
+} -match glob -result {# scripts/x.tcl from `make x` on commit abc1234, conveyor extracted *}
+
+test provenance-differing {runs that started on different commits fail} -body {
+    set channel [open [file join $::work slow commit.txt] w]
+    puts $channel "def5678"
+    close $channel
+    datasheet::provenance scripts/x.tcl "make x" [list [file join $::work tt] [file join $::work slow]]
+} -returnCodes error -result {datasheet: the runs started on different commits: abc1234, def5678}
+
+test provenance-missing {a run that kept no commit fails} -body {
+    file mkdir [file join $::work fast]
+    datasheet::provenance scripts/x.tcl "make x" [list [file join $::work fast]]
+} -returnCodes error -match glob -result {datasheet: the run in * kept no commit}
+
 # ------------------------------------------------------------------------------
 # Supply dips
 # ------------------------------------------------------------------------------
