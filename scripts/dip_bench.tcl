@@ -123,12 +123,9 @@ proc dip::read_columns {path count} {
 # ------------------------------------------------------------------------------
 
 proc dip::bench {} {
-    variable period
     variable edge
     variable hold
     variable dips
-    variable tolerance
-    variable settle_v
     variable template
     set folder $::env(SIGNOFF_DIR)
     datasheet::record_commit $folder
@@ -147,15 +144,34 @@ proc dip::bench {} {
         error "dip: run failed: [dict get $outcome reason]"
     }
 
+    set channel [open [file join $folder dip.txt] w]
+    set stop [dict get $outcome stop]
+    puts $channel [format "run %s %s %.1f" $status [expr {$stop eq "" ? "-" : [format %.4f [expr {$stop * 1e6}]]}] [dict get $outcome cpu]]
+    puts "run: $status"
+    puts "cpu_s = [format %.1f [dict get $outcome cpu]]"
+
+    # A stopped run keeps what it wrote, which may be too short to analyse.
+    if {[catch {analyse $folder $vdd $channel} message]} {
+        close $channel
+        if {$status ne "stopped"} {
+            error $message
+        }
+        puts "not analysed: $message"
+        return
+    }
+    close $channel
+}
+
+proc dip::analyse {folder vdd channel} {
+    variable period
+    variable tolerance
+    variable settle_v
     set spans [spans]
     set frames [frames::analyse [frames::read_table [file join $folder frames.dat]] $period $vdd]
     set reference [reference $frames [lindex $spans 0 1]]
     set frames [classify $frames $spans $reference $tolerance]
     lassign [read_columns [file join $folder supply.dat] 4] times supply we vth
 
-    set channel [open [file join $folder dip.txt] w]
-    set stop [dict get $outcome stop]
-    puts $channel [format "run %s %s %.1f" $status [expr {$stop eq "" ? "-" : [format %.4f [expr {$stop * 1e6}]]}] [dict get $outcome cpu]]
     puts $channel [format "reference %.3f" $reference]
     foreach span $spans number [indices $spans] {
         lassign $span level from to
@@ -181,11 +197,8 @@ proc dip::bench {} {
             [dict get $frame code] [dict get $frame valid] [dict get $frame overrange] [dict get $frame exact] \
             [dict get $frame dip] [dict get $frame wrong]]
     }
-    close $channel
-    puts "run: $status"
     puts "reference_exact = [format %.3f $reference]"
     puts "wrong_valid_frames = $wrong"
-    puts "cpu_s = [format %.1f [dict get $outcome cpu]]"
 }
 
 proc dip::indices {values} {
