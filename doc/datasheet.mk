@@ -48,6 +48,7 @@ $(VENV)/installed:
 	$(VENV)/bin/pip install --quiet matplotlib numpy
 	touch $@
 
-# The plots read the committed tables only.
-plots: $(VENV)/installed
-	$(VENV)/bin/python doc/plots/plot.py $(RESULTS) doc
+# The plots read the committed tables, and the code spectrum the model
+# codes that model-codes makes from the committed parameters.
+plots: $(VENV)/installed model-codes
+	$(VENV)/bin/python doc/plots/plot.py $(RESULTS) doc build/model-codes

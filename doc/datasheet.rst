@@ -14,13 +14,30 @@ A current conveyor holds WE. Its folded-cascode OTA compares WE with the
 command potential VCMD and drives a complementary source-follower pair, so
 both current signs flow. The follower currents are copied to the integrator
 by low-VDS regulated-cascode mirrors whose device pairs are swapped by chopper
-switches (dynamic element matching) at the middle of every integrate phase, so
-the pair mismatch cancels within one conversion. The integrator is a 4 pF
-cap_cmim with regulated-cascode I_REF+ and I_REF- sources copied from the bench
-reference of 56 nA. A preamplifier and strobed latch decide the sign and the
-end of de-integration. A self-biased current reference with start-up serves
-all blocks and makes vth and vdump, both 0.50 V referred to VSS. The
-conversion control is synthesisable SystemVerilog clocked at 10 MHz.
+switches (dynamic element matching, DEM) at the middle of every integrate
+phase, so the pair mismatch cancels within one conversion. The integrator is
+a 4 pF cap_cmim with regulated-cascode I_REF+ and I_REF- sources copied from
+the reference current of 56 nA. A preamplifier and strobed latch decide the
+sign and the end of de-integration. A self-biased current reference with
+start-up serves all blocks and makes vth and vdump, both near 0.50 V
+referred to VSS. The conversion control is synthesisable SystemVerilog
+clocked at 10 MHz.
+
+The blocks are joined as in the following diagram.
+
+::
+
+   electrode            conveyor                         integrator
+   Rs, Cdl, Rct --- WE --+-- OTA -- followers --+        +--------------------+
+   to VCE                |   (VCMD)             |        | iout   -> vint/vdump|
+                         |  PMOS mirror + DEM --+-iout-->| I_REF+ -> vint/vdump|
+                         |  NMOS mirror + DEM --+        | I_REF- -> vint/vdump|
+                         +----------------------+        | 4 pF on vint        |
+                                                         +---------+----------+
+   bias: currents, vth, vdump ---> all blocks                      | vint
+                                                     comparator (vth) -> cmp
+   linredox_ctrl (10 MHz): cmp -> int_en, dem, ref_pos, ref_neg, strobe,
+                           code[7:0], valid, overrange
 
 2 Pins
 ======
@@ -46,60 +63,76 @@ overrange  output     the count saturated or the previous frame did not settle
 3 Operation
 ===========
 
-Every conversion is one frame of 288 clock cycles (28.8 us). The conveyor's
-output charges the integrator for N = 112 + trim cycles, with the mirror pairs
-swapped at N/2 (on the falling clock edge of the middle cycle when N is odd).
-The comparator then gives the sign of vint - vth, and the reference that
-drives vint back toward vth is connected until the comparator flips. The code
-is the number of cycles in which the reference was connected, signed as the
-input. One LSB is 437.5 pA, so +40 nA reads 91.4 and +50 nA reads 114.3 at
-N = 128.
+3.1 Frame
+---------
 
-The integrating capacitor is never reset. Each frame starts where the last one
-stopped, so comparator offset and delay and the overshoot past the threshold
-are carried as residue and average out over frames. After reset, and after a
-de-integration that ends without a flip, the logic de-integrates uncounted
-until the comparator flips and then starts frame timing. A frame is valid only
-when the previous de-integration ended in a flip inside the counted range.
+Every conversion is one frame of 288 clock cycles (28.8 us). The timing of
+one frame at N = 128 is drawn below, with cycle numbers counted from the
+rising clock edge that starts the frame.
 
-The gain is trimmed once in production at +40 nA, 1.2 V and 27 C. The trim
-script (scripts/trim.tcl) searches the five trim pins from the most
-significant one and keeps each bit while the readout stays at or below the
-ideal code plus half a trim step, so the chosen trim is the nearest one. In
-production the readout is the mean of many valid codes from the macro's own
-outputs. Transistor-level benches read an exact single-frame code instead,
-the count corrected by the change of vint between integrate starts.
+::
 
-4 Characteristics
-=================
+   cycle     0          64         128 129          128+k        286 287 0
+             |          |          |   |              |            |   |   |
+   int_en    ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|___________________________________|‾‾‾
+   dem       ___________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|___
+   strobe                          ^   ^ ^ ^ ... ^  (falling clock edges)
+   ref_pos or ref_neg                  |‾‾‾‾‾‾‾‾‾‾‾‾‾‾|_______________________
+   code, valid                                                         X new
+             integrate           decide  de-integrate, count k     output
+
+The conveyor's output charges the integrator for N = 112 + trim cycles,
+with the mirror pairs swapped at N/2 (on the falling clock edge of the
+middle cycle when N is odd). In cycle N the comparator gives the sign of
+vint - vth, and from cycle N + 1 the reference that drives vint back toward
+vth is connected until the comparator flips. The code is the number of
+cycles in which the reference was connected, signed as the input, and it
+loads with valid and overrange at the edge that starts cycle 287. One LSB is
+437.5 pA, so +40 nA reads 91.4 and +50 nA reads 114.3 at N = 128.
+
+The integrating capacitor is never reset. Each frame starts where the last
+one stopped, so comparator offset and delay and the overshoot past the
+threshold are carried as residue and cancel over frames. After reset, and
+after a de-integration that ends without a flip, the logic de-integrates
+uncounted until the comparator flips and then starts frame timing. A frame
+is valid only when the previous de-integration ended in a flip inside the
+counted range.
+
+3.2 Single frames and averages
+------------------------------
+
+Because the residue is carried, single codes dither around the exact value,
+and near 0 nA they alternate in sign (2, -3, 3 on transistors at tt in run
+T). The single-frame error is therefore up to about 3 LSB at 0 nA and 1 LSB
+elsewhere without noise, while the mean of N frames converges as 1/N. The
+frame noise of the front end (about 2.6 LSB rms per frame, section 8) adds
+to that and averages as 1/sqrt(N).
+
+The error of the mean of N consecutive valid codes against the mean of 1024,
+from the model with its block parameters at tt (run M), is given in the
+following table in LSB rms.
+
+{DITHER}
+
+A reading that must hold 0.5 LSB rms therefore needs the mean of {NREAD}
+frames ({TREAD} ms) with the front end's noise, and {NQUIET} frames
+without it.
+
+4 Electrical characteristics
+============================
 
 The figures in the following table come from ngspice with the kit's corner
-models. The conveyor is simulated from its extracted layout (capacitance
-only), and the integrator, comparator and bias block from their schematics
-with junction areas and estimated wire loads. All come from run CI of the
-README, the clean-clone run of commit cc4c9df. Each figure is the worst over
-the corners tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C) and fast (ff, 1.32 V,
-70 C), over 16 or 30 fixed-seed mismatch samples where the row has them.
+models, each the worst over the corners tt (1.2 V, 27 C), slow (ss,
+1.08 V, 0 C) and fast (ff, 1.32 V, 70 C) and over the row's fixed-seed
+mismatch samples. The extracted column simulates the conveyor from its
+extracted layout (capacitance only), and the schematic column from its
+schematic without wire loads; the integrator, comparator and bias block are
+schematics with junction areas and estimated wire loads in both. Run CI is
+the clean-clone CI run of the README; run S is `signoff sim
+signoff/linredox.toml copy loop loops we asym noise model --schematic` on
+commit {SCOMMIT}. A blank schematic entry was not run on the schematic.
 
-=================================  ====================  =================
-parameter                          condition             value
-=================================  ====================  =================
-copy error, DEM on                 +/-50 nA              0.49 % max
-copy error, DEM on                 +/-1 nA               27.9 pA max
-copy error, DEM off                +/-50 nA              3.17 % max
-gain asymmetry                     +/-40 nA              1.04 % max
-untrimmed gain, whole circuit      +/-20 nA              -2.01 to -0.81 %
-WE potential error                 0 nA, 3 sigma         3.79 mV
-potentiostat phase margin          0, +/-1, +/-50 nA     74.8 deg min
-local loop phase margin            1 and 50 nA           48.5 deg min
-bias start-up to 2 %               10 us and 1 ms ramps  12.2 us max
-supply power, logic included       tt, +20 nA            26.94 uW
-  analog share                     tt, +20 nA            14.63 uW
-  buffer share                     tt, +20 nA            0.05 uW
-  logic share, kit-cell logic      tt, +20 nA            12.25 uW
-input noise folded into the code   1 nA, 1 kHz           253 pA max
-input noise, plain 1 kHz integral  1 nA                  28.8 pA max
-=================================  ====================  =================
+{CHARACTERISTICS}
 
 The noise of a clocked circuit cannot be simulated in ngspice, whose devices
 are silent in transient. Both noise figures are estimates from .noise of the
@@ -107,41 +140,183 @@ conveyor. The folded figure weights the output noise by the 12.8 us
 integrate window and refers it to a 1 kHz band of codes. The plain figure is
 the 1 kHz integral that the specification's stretch row names.
 
-The conveyor's rows are compared between its schematic (run H of the README,
-without wire loads) and its extracted layout (run CI) in the following
-table, with three values for tt, slow and fast, each the worst over the
-samples. The drawn conveyor measures 154 um by 134 um (20 719 um2).
+The transfer of the whole circuit on transistors at tt (run T, `make
+transfer-sweep` on commit 1dfb498, extracted conveyor) is given in the
+following table as the exact code of the valid frames.
 
-==========================  ========  ========================  ========================
-row                         limit     schematic                 extracted
-==========================  ========  ========================  ========================
-copy error at +/-50 nA      1 %       0.09, 0.08, 0.37 %        0.12, 0.15, 0.49 %
-copy error at +/-1 nA       50 pA     17.6, 21.2, 48.5 pA       25.2, 20.8, 27.9 pA
-WE error, 3 sigma           12 mV     -2.63, -2.69, -2.53 mV    -3.69, -3.79, -3.55 mV
-potentiostat phase margin   50 deg    81.3, 76.1, 86.1 deg      80.1, 74.8, 84.9 deg
-local loop phase margin     45 deg    60.5, 51.4, 56.7 deg      58.1, 48.5, 56.7 deg
-gain asymmetry              3 %       0.99, 1.06, 1.06 %        0.86, 1.04, 0.94 %
-input noise (stretch)       30 pA     248.2, 250.4, 247.9 pA    250.4, 252.7, 249.4 pA
-==========================  ========  ========================  ========================
+===========  ==========  ===========  ====================
+input (nA)   ideal       exact code   integer codes
+===========  ==========  ===========  ====================
+-55          -125.71     -123.76      -124, -124
+-50          -114.29     -112.53      -113, -112
+-35          -80.00      -78.79       -79, -79
+-20          -45.71      -45.07       -45, -45
+-1           -2.29       -2.33        -2, -2
+0            0.00        -0.06        -3, 3
++1           2.29        2.20         2, 2
++5           11.43       11.19        11, 11
++20          45.71       44.92        45, 44
++35          80.00       78.64        79, 79
++50          114.29      112.35       112, 113
++55          125.71      123.58       124, 123
+===========  ==========  ===========  ====================
 
-The copy error at 1 nA rests on the mismatch draw at the fast corner, where
-it moves about 35 pA per mV of the NMOS output regulator's offset, so one
-sample in 16 can come near the limit.
+The untrimmed gain is 1.7 % low at tt, set mostly by the 44 fF of the iout
+node, which rides on vint during integration and not during de-integration
+(section 8), and the ends stay linear to +/-55 nA. doc/transfer.png draws
+these points beside the model's curve.
 
-5 Verification
-==============
+5 Electrode range
+=================
 
-The blocks have their own benches, and the whole channel runs in ngspice
-with every analog block as transistors and the logic as XSPICE gates from
-its synthesised netlist. The conversion logic is checked in Icarus by a
-self-checking bench around a first real-number model and by a reset test,
-and it goes through the stock OpenROAD flow with no violation and positive
-slack at both Liberty corners. The conveyor's layout passes the kit's DRC
-and matches its schematic in LVS.
+The potentiostat loop was swept over the electrode's solution resistance Rs
+(0.5 to 50 kOhm) and double-layer capacitance Cdl (0.1 to 100 nF) with Rct
+at 100 MOhm, at tt, slow and fast and at 0, +/-1 and +/-50 nA (run R, `make
+electrode-range` on commit {RCOMMIT}, doc/results/electrode_range.txt and
+doc/electrode_range.png). The margin falls as the electrode's time constant
+Rs Cdl shortens, and the limits of use are given in the following table.
 
-The following items are open and stand in signoff/pending. Whole-circuit
-runs can stop on 'timestep too small' at a strobe edge, where the device
-evaluation returns NaN, so the trimmed gain, the ripple row and the
-power-up sequence have no complete figure. The ripple row misses by 1 LSB
-at fast, where it completes. The model, its agreement row, the ENOB bench
-and the planted fault that moves the model are not built.
+{RANGE}
+
+Outside this range the loop can ring or oscillate. The bench electrode
+(5 kOhm, 1 nF, 5 us) lies inside it with {RBENCH}.
+
+6 Production trim
+=================
+
+The gain is trimmed once in production at +40 nA, 1.2 V and 27 C. The trim
+script (scripts/trim.tcl) searches the five trim pins from the most
+significant one and keeps each bit while the readout stays at or below the
+ideal code (91.43) plus half a trim step, so the chosen trim is the nearest
+one. The readout is the mean of at least 128 valid codes from the macro's
+own outputs. With the front end's frame noise of about 2.6 LSB rms, a mean
+of 16 codes would scatter by 0.65 LSB, nearly a trim step of 0.71 LSB, and
+128 codes scatter by 0.23 LSB. The script stops on a garbled readout, on a
+readout that does not move with the trim pins, and on an answer beyond
+either end of the range.
+
+The script was run on the real-number model with its block parameters at
+tt, from six untrimmed gains whose answers lie at trims 0, 5.4, 13.7, 16,
+22.3 and 31, and the trimmed part was then held at the four points of
+supply and temperature (model bench at tt in run CI). The results are in the
+following table, in LSB against the ideal code.
+
+{TRIM}
+
+On transistors the search cannot finish at tt and slow, because the
+whole-circuit runs stop on 'timestep too small' (section 10). At fast it
+chose trim 17 from an untrimmed -0.73 LSB, and the held points at 1.32 V
+read -0.34 LSB at 0 C and -0.22 LSB at 70 C (run CI of the previous
+conveyor drawing, which the pending list gives).
+
+7 Power
+=======
+
+The supply power at tt with +20 nA input is broken down in the following
+table (run P, `make power-blocks` on commit e69916e, one frame of the whole
+circuit with a meter on each block's supply; the logic share is the power
+bench's kit-cell figure from run CI).
+
+=============  ==========
+share          power (uW)
+=============  ==========
+conveyor       7.06
+integrator     0.79
+comparator     1.57
+bias           5.21
+buffers        0.05
+logic          12.25
+total          26.94
+=============  ==========
+
+Each share is taken at the block's supply pin. The bias currents that the
+bias block sources into the conveyor, integrator and comparator are counted
+as bias, and the 1 uA that the conveyor sinks into the bias block's ibp_conv
+is counted as conveyor.
+
+8 Real-number model
+===================
+
+model/linredox_model.sv models the channel in SystemVerilog with real
+numbers, and model/linredox_run.sv drives it with the conversion logic
+itself (rtl/linredox_ctrl.sv) in Icarus. It carries the Randles electrode
+with WE held at VCMD plus the loop's offset and slope, the conveyor's copy
+gain for each polarity and DEM phase with its quiescent current and output
+conductance, the integrator's capacitance in each phase (the iout and
+reference nodes join vint from vdump while switched on), I_REF+ and I_REF-
+with their output conductance, leakage onto vint, the switch charge of a
+window, vth and the comparator's offset and delay, and a seeded Gaussian
+frame noise sized from the conveyor's window-weighted .noise.
+
+The command bench `model` takes these parameters from short block benches
+(bench/model/*.spice, through scripts/model_params.tcl) at the corner that
+it runs, on the extracted conveyor and the other blocks' schematics, and
+runs the whole circuit on transistors at +20 nA beside the model, which then
+runs without its frame noise because transistors are silent in transient.
+The parameters at tt (run M, `make model-parameters` on commit {MCOMMIT}) are
+in doc/results/parameters_tt.txt. The agreement is given in the following
+table (run CI).
+
+{AGREEMENT}
+
+The ENOB of the model for a sine of 50 nA at 15.001 Hz (3 cycles in 6944
+frames, coherent) is given in the following table (enob bench, run CI). The
+codes' noise spectrum at tt is doc/code_spectrum.png.
+
+{ENOB}
+
+The ENOB with the frame noise misses the specification's stretch of 7.0
+bit. The frame noise is the input noise row seen one frame at a time, and
+the quiet figure is set by the dither of section 3.2.
+
+9 Supply dips
+=============
+
+One whole-circuit run at tt and +20 nA let the supply of the macro and its
+buffers dip below its range twice while rst_n stayed released (run D, `make
+supply-dip` on commit 51c87a7, doc/results/supply_dip.txt). A dip to 0.9 V
+for 3 us moved its frame's code by 0.8 LSB (46 against an exact 44.92), and
+the next frame read correctly. A dip to 0.7 V for 3 us gave a code of 111
+with valid set, against 45, and the frame after it read correctly again
+without a reset. vth moved by up to 18 mV and took 7.7 us to settle, and WE
+moved by 2.5 mV. The logic runs without a supply of its own in this deck,
+so the run does not show whether the flops keep their state at 0.7 V.
+
+A frame that contains a dip below the supply range can therefore come out
+wrong with valid set. The chip must assert rst_n from its own supply
+monitor while VDD is below 1.08 V and hold it for the bias start-up time
+(12.2 us at the slow corner in run CI) after VDD returns, and discard the
+codes until valid is set again. The design note "Channel: supply dips in
+the middle of a conversion" gives the details.
+
+10 Plots
+========
+
+The plots in doc/ are drawn by doc/plots/plot.py (`make plots`) from the
+committed tables in doc/results, and the layout by layout/plot.py (`make
+plot`).
+
+=========================  ==================================================
+plot                       content and run
+=========================  ==================================================
+transfer.png               transistor points of run T and the model curve of
+                           doc/results/transfer_model.txt (run M)
+loop_gain.png              potentiostat loop gain and phase at tt (run R)
+electrode_range.png        phase margin over Rs and Cdl (run R)
+code_spectrum.png          code spectrum of the model at tt, with and without
+                           frame noise (run M parameters)
+conveyor_layout.png        the conveyor's layout
+=========================  ==================================================
+
+11 Open items
+=============
+
+The following items stand in signoff/pending. Whole-circuit runs can stop
+on 'timestep too small' right after a strobe edge, where the device
+evaluation returns NaN at every node, so the trimmed gain on transistors,
+the ripple row and the power-up sequence have no complete figure in CI. The
+ripple row misses by 1 LSB at fast, where it completes. The ENOB and the
+input noise, both stretch rows, are missed as sections 4 and 8 give. The
+vth reference moves by about 0.45 mV/K, so at 70 C vint reaches about
+0.70 V at -50 nA, beyond the 0.32 to 0.68 V over which the copy bench
+checks the mirrors (design note "Bias: vth over temperature").

@@ -145,8 +145,8 @@ def transfer(results, target):
     model_path = results / "transfer_model.txt"
     if model_path.exists():
         model = np.array([[float(value) for value in row] for row in rows(model_path)])
-        axes.plot(model[:, 0], model[:, 1], color="black", linewidth=1, label="model")
-        error.plot(model[:, 0], model[:, 1] - model[:, 0] * LSB_PER_NA, color="black", linewidth=1)
+        axes.plot(model[:, 0], model[:, 3], color="black", linewidth=1, label="model, exact code")
+        error.plot(model[:, 0], model[:, 3] - model[:, 0] * LSB_PER_NA, color="black", linewidth=1)
         title = "Transfer at tt: transistors and model"
     else:
         title = "Transfer at tt: transistors only, no model curve (transfer_model.txt absent)"
@@ -164,13 +164,47 @@ def transfer(results, target):
     save(figure, target / "transfer.png", results / "transfer.txt")
 
 
+# ------------------------------------------------------------------------------
+# Code spectrum of the model
+# ------------------------------------------------------------------------------
+
+FRAME = 28.8e-6
+
+
+def codes(path):
+    values = [int(row[0]) for row in rows(path)]
+    if len(values) < 1024:
+        raise SystemExit(f"plot: {path} holds only {len(values)} codes")
+    return np.array(values, dtype=float)
+
+
+# The record is coherent (3 cycles in 6944 frames), so no window is used,
+# and each bin is in dB against a sine of full scale (127.5 LSB).
+def code_spectrum(results, codes_folder, target):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for name, label in (("noisy", "with frame noise"), ("quiet", "without frame noise")):
+        record = codes(codes_folder / f"codes_{name}.txt")
+        count = len(record)
+        spectrum = np.abs(np.fft.rfft(record - record.mean())) * 2 / count
+        power = 20 * np.log10(np.maximum(spectrum, 1e-9) / 127.5)
+        frequency = np.arange(len(spectrum)) / (count * FRAME)
+        axes.semilogx(frequency[1:], power[1:], linewidth=0.5, label=label)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("code (dB full scale)")
+    axes.set_title("Model codes at tt for a 50 nA sine at 15.001 Hz, 6944 frames", fontsize=9)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7)
+    save(figure, target / "code_spectrum.png", results / "parameters_tt.run")
+
+
 def main(arguments):
-    if len(arguments) != 2:
-        raise SystemExit("usage: plot.py RESULTS_FOLDER TARGET_FOLDER")
-    results, target = Path(arguments[0]), Path(arguments[1])
+    if len(arguments) != 3:
+        raise SystemExit("usage: plot.py RESULTS_FOLDER TARGET_FOLDER CODES_FOLDER")
+    results, target, codes_folder = Path(arguments[0]), Path(arguments[1]), Path(arguments[2])
     electrode_range(results, target)
     loop_gain(results, target)
     transfer(results, target)
+    code_spectrum(results, codes_folder, target)
 
 
 if __name__ == "__main__":
