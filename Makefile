@@ -13,6 +13,8 @@ all: logic gates layout
 
 include rtl/logic.mk
 include doc/model.mk
+include doc/power.mk
+include doc/datasheet.mk
 
 # ------------------------------------------------------------------------------
 # Logic as XSPICE gates, for the whole-circuit decks
