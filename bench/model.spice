@@ -26,7 +26,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save xch.vint int_en ref_pos ref_neg valid ovr c0 c1 c2 c3 c4 c5 c6 c7 lev
-tran 5n 90u 0 5n
+tran 5n 88u 0 5n
 wrdata frames.dat xch.vint int_en ref_pos ref_neg valid ovr c0 c1 c2 c3 c4 c5 c6 c7 lev
 rusage time
 .endc

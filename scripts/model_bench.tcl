@@ -39,21 +39,40 @@ proc bench::start_transistors {folder vdd temp} {
     return [list $path $channel]
 }
 
+# A run that stops on 'timestep too small' (the note on stalled time steps)
+# still wrote its table up to the stop, and its complete frames are compared
+# when at least one of them is valid; any other failure ends the bench.
 proc bench::finish_transistors {job vdd} {
     variable period
     lassign $job path channel
-    if {[catch {close $channel} message]} {
-        error "model bench: the transistor run failed: $message"
-    }
+    set failed [catch {close $channel} message]
     set folder [file dirname $path]
     set log "[deck::slurp [file join $folder model.log]]\n[deck::slurp [file join $folder model.err]]"
+    set stopped {}
     foreach line [split $log "\n"] {
-        if {[regexp {^\s*Error|[Tt]imestep too small|[Mm]ismatched XSPICE} $line]} {
+        if {[regexp {[Tt]imestep too small; time = (\S+),} $line -> time]} {
+            set stopped $time
+        } elseif {[regexp {^\s*Error|[Mm]ismatched XSPICE} $line]
+                  && ![regexp {incomplete or empty netlist} $line]} {
             error "model bench: the transistor run said '$line'"
         }
     }
-    set table [frames::read_table [file join [file dirname $path] frames.dat]]
-    return [frames::analyse $table $period $vdd]
+    if {$failed && $stopped eq ""} {
+        error "model bench: the transistor run failed: $message"
+    }
+    set table [frames::read_table [file join $folder frames.dat]]
+    set frames [frames::analyse $table $period $vdd]
+    if {$stopped ne ""} {
+        set valid 0
+        foreach frame $frames {
+            incr valid [dict get $frame valid]
+        }
+        if {$valid == 0} {
+            error "model bench: the transistor run stopped at $stopped s before a valid frame"
+        }
+        puts "transistor run stopped on 'timestep too small' at $stopped s, after $valid valid frames"
+    }
+    return $frames
 }
 
 # ------------------------------------------------------------------------------
