@@ -196,3 +196,28 @@ proc datasheet::run_folder {run bench corner} {
     }
     return $folder
 }
+
+# ------------------------------------------------------------------------------
+# Command line of the sweep scripts
+# ------------------------------------------------------------------------------
+
+# With no mode the script runs its bench; each other mode writes one table
+# from a run folder, as "MODE RUN COMMAND TARGET".
+proc datasheet::main {name argv bench modes} {
+    set mode [lindex $argv 0]
+    if {$mode eq ""} {
+        {*}$bench
+        return
+    }
+    if {![dict exists $modes $mode]} {
+        error "$name: unknown mode '$mode'"
+    }
+    if {[llength $argv] != 4} {
+        error "$name: $mode needs RUN COMMAND TARGET"
+    }
+    lassign $argv -> run command target
+    set text [{*}[dict get $modes $mode] $run $command]
+    set channel [open $target w]
+    puts $channel $text
+    close $channel
+}

@@ -276,25 +276,8 @@ proc dip::table {run command} {
 # Command line
 # ------------------------------------------------------------------------------
 
-proc dip::main {argv} {
-    switch -- [lindex $argv 0] {
-        "" {
-            bench
-        }
-        table {
-            lassign $argv -> run command target
-            set channel [open $target w]
-            puts $channel [table $run $command]
-            close $channel
-        }
-        default {
-            error "dip: unknown mode '[lindex $argv 0]'"
-        }
-    }
-}
-
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {dip::main $argv} message]} {
+    if {[catch {datasheet::main dip $argv dip::bench {table dip::table}} message]} {
         puts stderr $message
         exit 1
     }

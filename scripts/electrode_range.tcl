@@ -370,31 +370,8 @@ proc range::gain_table {run command} {
 # Command line
 # ------------------------------------------------------------------------------
 
-proc range::main {argv} {
-    switch -- [lindex $argv 0] {
-        "" {
-            bench
-        }
-        table {
-            lassign $argv -> run command target
-            set channel [open $target w]
-            puts $channel [table $run $command]
-            close $channel
-        }
-        gain {
-            lassign $argv -> run command target
-            set channel [open $target w]
-            puts $channel [gain_table $run $command]
-            close $channel
-        }
-        default {
-            error "range: unknown mode '[lindex $argv 0]'"
-        }
-    }
-}
-
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {range::main $argv} message]} {
+    if {[catch {datasheet::main range $argv range::bench {table range::table gain range::gain_table}} message]} {
         puts stderr $message
         exit 1
     }

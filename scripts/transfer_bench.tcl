@@ -141,25 +141,8 @@ proc transfer::table {run command} {
 # Command line
 # ------------------------------------------------------------------------------
 
-proc transfer::main {argv} {
-    switch -- [lindex $argv 0] {
-        "" {
-            bench
-        }
-        table {
-            lassign $argv -> run command target
-            set channel [open $target w]
-            puts $channel [table $run $command]
-            close $channel
-        }
-        default {
-            error "transfer: unknown mode '[lindex $argv 0]'"
-        }
-    }
-}
-
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {transfer::main $argv} message]} {
+    if {[catch {datasheet::main transfer $argv transfer::bench {table transfer::table}} message]} {
         puts stderr $message
         exit 1
     }
