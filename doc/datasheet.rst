@@ -103,20 +103,32 @@ counted range.
 
 Because the residue is carried, single codes dither around the exact value,
 and near 0 nA they alternate in sign (2, -3, 3 on transistors at tt in run
-T). The single-frame error is therefore up to about 3 LSB at 0 nA and 1 LSB
-elsewhere without noise, while the mean of N frames converges as 1/N. The
-frame noise of the front end (about 2.6 LSB rms per frame, section 8) adds
-to that and averages as 1/sqrt(N).
+T). Without noise the single-frame error is 2.0 LSB rms at 0 nA, 1.3 LSB at
+0.5 nA and under 0.5 LSB from 1 nA up, and the mean of N frames converges
+as 1/N. The frame noise of the front end (about 2.6 LSB rms per frame,
+section 8) adds to that and averages as 1/sqrt(N).
 
 The error of the mean of N consecutive valid codes against the mean of 1024,
 from the model with its block parameters at tt (run M), is given in the
 following table in LSB rms.
 
-{DITHER}
+=============  ===========  =====  =====  =====  =====  =====  =====  =====  =====
+frame noise    input (nA)   N=1    N=2    N=4    N=8    N=16   N=32   N=64   N=128
+=============  ===========  =====  =====  =====  =====  =====  =====  =====  =====
+with           0            3.58   2.10   1.43   0.99   0.73   0.51   0.24   0.15
+with           0.5          3.53   2.10   1.41   0.99   0.72   0.51   0.24   0.15
+with           1            3.42   2.12   1.43   0.99   0.72   0.50   0.23   0.15
+with           20           2.59   1.85   1.33   0.97   0.72   0.50   0.24   0.15
+with           50           2.58   1.84   1.31   0.96   0.70   0.50   0.24   0.15
+without        0            1.99   0.13   0.09   0.06   0.03   0.01   0.01   0.00
+without        0.5          1.33   0.37   0.25   0.10   0.07   0.02   0.01   0.01
+without        1            0.42   0.25   0.07   0.04   0.03   0.01   0.01   0.00
+without        20           0.16   0.11   0.08   0.05   0.03   0.01   0.01   0.00
+without        50           0.50   0.13   0.09   0.06   0.03   0.01   0.01   0.00
+=============  ===========  =====  =====  =====  =====  =====  =====  =====  =====
 
-A reading that must hold 0.5 LSB rms therefore needs the mean of {NREAD}
-frames ({TREAD} ms) with the front end's noise, and {NQUIET} frames
-without it.
+A reading that must hold 0.5 LSB rms therefore needs the mean of about 32
+frames (0.92 ms) with the front end's noise, and of 2 frames without it.
 
 4 Electrical characteristics
 ============================
@@ -130,7 +142,7 @@ schematic without wire loads; the integrator, comparator and bias block are
 schematics with junction areas and estimated wire loads in both. Run CI is
 the clean-clone CI run of the README; run S is `signoff sim
 signoff/linredox.toml copy loop loops we asym noise model --schematic` on
-commit {SCOMMIT}. A blank schematic entry was not run on the schematic.
+commit 47cd18f. A blank schematic entry was not run on the schematic.
 
 {CHARACTERISTICS}
 
@@ -172,14 +184,32 @@ these points beside the model's curve.
 The potentiostat loop was swept over the electrode's solution resistance Rs
 (0.5 to 50 kOhm) and double-layer capacitance Cdl (0.1 to 100 nF) with Rct
 at 100 MOhm, at tt, slow and fast and at 0, +/-1 and +/-50 nA (run R, `make
-electrode-range` on commit {RCOMMIT}, doc/results/electrode_range.txt and
+electrode-range` on commit a972c0a, doc/results/electrode_range.txt and
 doc/electrode_range.png). The margin falls as the electrode's time constant
-Rs Cdl shortens, and the limits of use are given in the following table.
+Rs Cdl shortens. The following table gives, for each solution resistance of the grid, the
+double-layer capacitances over which the worst margin holds 45 and 50
+degrees.
 
-{RANGE}
+===============  ===================  ===================
+Rs               45 degrees           50 degrees
+===============  ===================  ===================
+0.5 kOhm         5.62 nF to 100 nF    10 nF to 100 nF
+0.89 kOhm        3.16 nF to 100 nF    5.62 nF to 100 nF
+1.58 kOhm        1.78 nF to 100 nF    3.16 nF to 100 nF
+2.81 kOhm        1 nF to 100 nF       1 nF to 100 nF
+5 kOhm           316 pF to 100 nF     562 pF to 100 nF
+8.89 kOhm        178 pF to 100 nF     178 pF to 100 nF
+15.8 to 50 kOhm  100 pF to 100 nF     100 pF to 100 nF
+===============  ===================  ===================
+
+As a limit of use, the loop keeps 45 degrees for every electrode of the
+grid whose time constant Rs Cdl is 2.8 us or more, and 50 degrees for
+5 us or more. The worst point of the grid, 0.5 kOhm with 100 pF at slow,
+has no margin left (-2.9 degrees).
 
 Outside this range the loop can ring or oscillate. The bench electrode
-(5 kOhm, 1 nF, 5 us) lies inside it with {RBENCH}.
+(5 kOhm, 1 nF, 5 us) lies inside it with 71.7 degrees at slow, 78.4 degrees at tt and
+83.7 degrees at fast.
 
 6 Production trim
 =================
@@ -201,13 +231,27 @@ tt, from six untrimmed gains whose answers lie at trims 0, 5.4, 13.7, 16,
 supply and temperature (model bench at tt in run CI). The results are in the
 following table, in LSB against the ideal code.
 
-{TRIM}
+=======  ==========  =====  ===========  ============  ===========  ============
+answer   untrimmed   trim   1.08 V 0 C   1.08 V 70 C   1.32 V 0 C   1.32 V 70 C
+=======  ==========  =====  ===========  ============  ===========  ============
+0.0      +13.037     0      +0.091       -0.018        -0.111       -0.266
+5.4      +8.230      5      -0.219       -0.328        -0.421       -0.576
+13.7     +1.664      14     +0.300       +0.207        +0.114       -0.041
+16.0     -0.002      16     +0.091       -0.018        -0.111       -0.266
+22.3     -4.281      22     -0.118       -0.219        -0.312       -0.467
+31.0     -9.576      31     +0.091       -0.018        -0.111       -0.266
+=======  ==========  =====  ===========  ============  ===========  ============
+
+The search converged from every untrimmed gain, the ends included, and
+rounded each answer to the nearest trim. The held points stay within -0.58
+and +0.30 LSB of the ideal code against the specification's 1.37 LSB, and
+an answer that falls between two trims adds up to half a trim step.
 
 On transistors the search cannot finish at tt and slow, because the
-whole-circuit runs stop on 'timestep too small' (section 10). At fast it
+whole-circuit runs stop on 'timestep too small' (section 11). At fast it
 chose trim 17 from an untrimmed -0.73 LSB, and the held points at 1.32 V
-read -0.34 LSB at 0 C and -0.22 LSB at 70 C (run CI of the previous
-conveyor drawing, which the pending list gives).
+read -0.34 LSB at 0 C and -0.22 LSB at 70 C (clean-clone CI run of
+commit cc4c9df, as the pending list gives).
 
 7 Power
 =======
@@ -253,7 +297,7 @@ The command bench `model` takes these parameters from short block benches
 it runs, on the extracted conveyor and the other blocks' schematics, and
 runs the whole circuit on transistors at +20 nA beside the model, which then
 runs without its frame noise because transistors are silent in transient.
-The parameters at tt (run M, `make model-parameters` on commit {MCOMMIT}) are
+The parameters at tt (run M, `make model-parameters` on commit ea94740) are
 in doc/results/parameters_tt.txt. The agreement is given in the following
 table (run CI).
 
@@ -286,8 +330,8 @@ A frame that contains a dip below the supply range can therefore come out
 wrong with valid set. The chip must assert rst_n from its own supply
 monitor while VDD is below 1.08 V and hold it for the bias start-up time
 (12.2 us at the slow corner in run CI) after VDD returns, and discard the
-codes until valid is set again. The design note "Channel: supply dips in
-the middle of a conversion" gives the details.
+codes until valid is set again. The design note "Channel: supply dips below
+the range" gives the details.
 
 10 Plots
 ========

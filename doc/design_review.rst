@@ -102,7 +102,8 @@ names the pending row that keeps it open.
        and folds it at the frame rate. The model is to carry the same noise
        per frame.
      - noise bench (input_pa_rms and the plain figure beside it); the model
-       part stays open with the model
+       draws a seeded charge per frame from its own window-weighted .noise
+       of the conveyor (enob bench, with and without it)
    * - R2-3
      - The trim search read an exact code that needs vint, which the macro
        does not bring out, so a tester with integer codes only would settle
@@ -111,8 +112,9 @@ names the pending row that keeps it open.
      - The production search averages many valid codes from the macro's own
        outputs. The exact single-frame readout serves only as a stand-in in
        transistor runs.
-     - unit tests of the search on dithered integer codes; a run of the
-       script on the model stays open with the model
+     - unit tests of the search on dithered integer codes; the model bench
+       runs the script on the model with 128 integer codes a readout, from
+       six untrimmed gains
 
 2 Review of the first cut
 =========================

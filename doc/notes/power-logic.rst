@@ -59,10 +59,12 @@ the machine. The logic share is 10.2 uA, in line with the 9.4 to 10.4 uA
 that the trapezoidal runs of section 3 drew from the frame start until
 they stopped or ended.
 
-The split of the analog share by block is not measured. It needs a supply
-meter on each block inside the channel subcircuit, which every whole-circuit
-deck shares, and those decks' time-step stops move with any change to the
-netlist.
+The power bench does not split the analog share by block, because that
+needs a supply meter on each block inside the channel subcircuit, which
+every whole-circuit deck shares, and those decks' time-step stops move with
+any change to the netlist. The split is made outside CI instead by `make
+power-blocks`, whose deck places the four blocks at the top level with a
+meter each (doc/results/power_blocks.txt, section 7 of the datasheet).
 
 3 Failure
 =========
