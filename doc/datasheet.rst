@@ -103,14 +103,14 @@ counted range.
 
 Because the residue is carried, single codes dither around the exact value,
 and near 0 nA they alternate in sign (2, -3, 3 on transistors at tt in run
-T). Without noise the single-frame error is 2.0 LSB rms at 0 nA, 1.3 LSB at
+T of section 4). Without noise the single-frame error is 2.0 LSB rms at 0 nA, 1.3 LSB at
 0.5 nA and under 0.5 LSB from 1 nA up, and the mean of N frames converges
 as 1/N. The frame noise of the front end (about 2.6 LSB rms per frame,
 section 8) adds to that and averages as 1/sqrt(N).
 
 The error of the mean of N consecutive valid codes against the mean of 1024,
-from the model with its block parameters at tt (run M), is given in the
-following table in LSB rms.
+from the model with its block parameters at tt (run M of section 4), is
+given in the following table in LSB rms.
 
 =============  ===========  =====  =====  =====  =====  =====  =====  =====  =====
 frame noise    input (nA)   N=1    N=2    N=4    N=8    N=16   N=32   N=64   N=128
@@ -133,18 +133,71 @@ frames (0.92 ms) with the front end's noise, and of 2 frames without it.
 4 Electrical characteristics
 ============================
 
+The figures of this datasheet come from the runs in the following table.
+Every one simulates the conveyor from its extracted layout unless it says
+schematic.
+
+====  ==================================================================  =========
+run   command                                                             commit
+====  ==================================================================  =========
+CI    .ci/run on a clean clone, every configuration whole                 7c5197f
+S     signoff sim ... copy loop loops we asym noise model --schematic     47cd18f
+S2    signoff sim ... model --corner slow --schematic                     c21ec0f
+M     make model-parameters (model bench at tt), then model-sweeps and    ea94740
+      model-codes from the parameters it keeps
+T     make transfer-sweep (whole circuit at twelve levels, tt)            1dfb498
+R     make electrode-range (loop bench over Rs and Cdl)                   a972c0a
+D     make supply-dip (whole circuit with two supply dips, tt)            51c87a7
+P     make power-blocks (one frame with a meter on each block, tt)        e69916e
+====  ==================================================================  =========
+
 The figures in the following table come from ngspice with the kit's corner
 models, each the worst over the corners tt (1.2 V, 27 C), slow (ss,
 1.08 V, 0 C) and fast (ff, 1.32 V, 70 C) and over the row's fixed-seed
 mismatch samples. The extracted column simulates the conveyor from its
 extracted layout (capacitance only), and the schematic column from its
-schematic without wire loads; the integrator, comparator and bias block are
-schematics with junction areas and estimated wire loads in both. Run CI is
-the clean-clone CI run of the README; run S is `signoff sim
-signoff/linredox.toml copy loop loops we asym noise model --schematic` on
-commit 47cd18f. A blank schematic entry was not run on the schematic.
+schematic without wire loads. The integrator, comparator and bias block are
+schematics with junction areas and estimated wire loads in both. Run S2
+gave the schematic's model agreement at slow (0 LSB over one frame), where
+the transistor run of run S had stopped before its first valid frame. A
+blank schematic entry was not run on the schematic, and "no value" is a run
+that gave no figure (section 11). The sample numbers (s3 for sample 3) name
+the mismatch draw, and the reported rows give their greatest value.
 
-{CHARACTERISTICS}
+=======================  =====================  ======================  ======================  ================
+row                      limit                  schematic (run S)       extracted (run CI)      status
+=======================  =====================  ======================  ======================  ================
+copy_error_50n           <= 1 %                 0.372 %, fast s11       0.485 %, fast s11       met
+copy_error_1n            <= 50 pA               48.5 pA, fast s11       29.9 pA, fast s3        met
+copy_error_50n_dem_off   reported               3.96 %, fast s9         3.17 %, slow s14        reported
+copy_error_1n_dem_off    reported               1594 pA, fast s9        1144 pA, fast s16       reported
+gain_error_trimmed       >= -1.37, <= 1.37 LSB                          no value                open
+gain_error_untrimmed     reported                                       no value                open
+gain_asymmetry           <= 3 %                 1.06 %, fast s8         1.04 %, slow s6         met
+ripple_code_shift        <= 1 LSB                                       no value                open
+we_potential_error       >= -12, <= 12 mV       -2.69 mV, slow 3 sigma  -3.79 mV, slow 3 sigma  met
+loop_phase_margin        >= 50 deg              74.1 deg, slow          71.7 deg, slow          met
+power                    <= 40 uW                                       26.9 uW, tt             met
+model_agreement          <= 2 LSB               1 LSB, fast (S and S2)  1 LSB, tt               met
+enob                     >= 7 bit                                       4.58 bit, slow          missed (stretch)
+input_noise              <= 30 pA               275 pA, slow            278 pA, slow            missed (stretch)
+conversion_sequence      <= 0                                           no value                open
+conversion_gain          >= -10, <= 10 %                                -2.01 %, slow           met
+local_loop_phase_margin  >= 45 deg              51.4 deg, slow          48.5 deg, slow          met
+bias_startup             <= 100 us                                      12.2 us, slow s12       met
+logic_bench              <= 0                                           0, tt                   met
+logic_reset              <= 0                                           0, tt                   met
+logic_setup_slack        >= 0 ns                                        28.5 ns, tt             met
+logic_hold_slack         >= 0 ns                                        0.118 ns, tt            met
+logic_route_violations   <= 0                                           0, tt                   met
+=======================  =====================  ======================  ======================  ================
+
+The trim bench of run CI chose trim 17 at fast from an untrimmed -0.73 LSB,
+and its held runs at 1.32 V read -0.34 LSB at 0 C and -0.22 LSB at 70 C,
+read from their tables after the run, but the held runs at 1.08 V and the
+searches at tt and slow stop, so the trim rows have no figure. The logic
+rows come from the RTL in Icarus and from the flow at its own Liberty
+corners, which signoff files under tt.
 
 The noise of a clocked circuit cannot be simulated in ngspice, whose devices
 are silent in transient. Both noise figures are estimates from .noise of the
@@ -293,7 +346,7 @@ window, vth and the comparator's offset and delay, and a seeded Gaussian
 frame noise sized from the conveyor's window-weighted .noise.
 
 The command bench `model` takes these parameters from short block benches
-(bench/model/*.spice, through scripts/model_params.tcl) at the corner that
+(``bench/model/*.spice``, through scripts/model_params.tcl) at the corner that
 it runs, on the extracted conveyor and the other blocks' schematics, and
 runs the whole circuit on transistors at +20 nA beside the model, which then
 runs without its frame noise because transistors are silent in transient.
@@ -301,13 +354,37 @@ The parameters at tt (run M, `make model-parameters` on commit ea94740) are
 in doc/results/parameters_tt.txt. The agreement is given in the following
 table (run CI).
 
-{AGREEMENT}
+======  ===============  ===============  ===========  ==============
+corner  transistor code  model code       code diff.   exact diff.
+======  ===============  ===============  ===========  ==============
+tt      45, 44           45, 45           1 LSB        0.059 LSB
+slow    45               45               0 LSB        0.022 LSB
+fast    45, 45           45, 45           0 LSB        0.070 LSB
+======  ===============  ===============  ===========  ==============
+
+Only the valid frames of an 88 us run are compared, so the slow corner,
+whose frames start 0.8 us later, has one. The exact codes differ by under
+0.1 LSB, so the integer codes differ only where the residue falls on the
+other side of a count. The model's transfer curve at tt (run M) agrees
+with the transistor points of run T to within 0.11 LSB of exact code from
+-55 to +55 nA (doc/results/transfer_model.txt). Without mismatch the two
+DEM phases have the same parameters, so these runs do not exercise the
+model's DEM terms.
 
 The ENOB of the model for a sine of 50 nA at 15.001 Hz (3 cycles in 6944
 frames, coherent) is given in the following table (enob bench, run CI). The
 codes' noise spectrum at tt is doc/code_spectrum.png.
 
-{ENOB}
+======  ================  ===================  ===========================
+corner  ENOB, with noise  ENOB, without noise  frame noise (LSB rms)
+======  ================  ===================  ===========================
+tt      4.61 bit          7.21 bit             2.62
+slow    4.59 bit          7.22 bit             2.65
+fast    4.61 bit          7.21 bit             2.59
+======  ================  ===================  ===========================
+
+The ENOB comes from the power in the sine's bin of a coherent record,
+against the rest of the record's power less DC.
 
 The ENOB with the frame noise misses the specification's stretch of 7.0
 bit. The frame noise is the input noise row seen one frame at a time, and
@@ -360,7 +437,11 @@ on 'timestep too small' right after a strobe edge, where the device
 evaluation returns NaN at every node, so the trimmed gain on transistors,
 the ripple row and the power-up sequence have no complete figure in CI. The
 ripple row misses by 1 LSB at fast, where it completes. The ENOB and the
-input noise, both stretch rows, are missed as sections 4 and 8 give. The
-vth reference moves by about 0.45 mV/K, so at 70 C vint reaches about
-0.70 V at -50 nA, beyond the 0.32 to 0.68 V over which the copy bench
-checks the mirrors (design note "Bias: vth over temperature").
+input noise, both stretch rows, are missed as sections 4 and 8 give.
+
+The vth reference moves by about 0.45 mV/K, so at 70 C vint reaches about
+0.70 V at -50 nA, beyond the 0.32 to 0.68 V over which the copy bench checks
+the mirrors. A DC sweep of the conveyor's copy from 0.20 to 0.74 V keeps the
+error within 0.19 % from 0.28 V up at slow, tt and fast, but the copy bench's
+DEM transient was not run beyond 0.68 V (design note "Bias: vth over
+temperature").

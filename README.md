@@ -38,12 +38,37 @@ integrator, comparator and bias block from their schematics with estimated
 wire loads. Worst means the worst value over the corners tt (1.2 V, 27 C),
 slow (ss, 1.08 V, 0 C, wcs passives) and fast (ff, 1.32 V, 70 C, bcs
 passives) and, where the row has samples, over its fixed-seed mismatch
-samples. Run CI is `.ci/run` on a clean clone of commit {CICOMMIT}, which runs
+samples. Run CI is `.ci/run` on a clean clone of commit 7c5197f, which runs
 every configuration whole. Run S is `signoff sim signoff/linredox.toml copy
 loop loops we asym noise model --schematic` (commit 47cd18f), and the
 crossings of the ranges are in [doc/crossings.rst](doc/crossings.rst).
 
-{RESULTS}
+| row | limit | worst | where | run | status |
+|---|---|---|---|---|---|
+| copy_error_50n | 1 % | 0.485 % | fast, sample 11 | CI | met |
+| copy_error_1n | 50 pA | 29.9 pA | fast, sample 3 | CI | met |
+| copy_error_50n_dem_off (reported) | none | 3.17 % | slow, sample 14 | CI | reported |
+| copy_error_1n_dem_off (reported) | none | 1144 pA | fast, sample 16 | CI | reported |
+| gain_error_trimmed | +/-1.37 LSB | -0.34 LSB at the two held points that finish (fast, 1.32 V); the model reads -0.58 to +0.30 LSB | fast | CI | open |
+| gain_error_untrimmed (reported) | none | -0.73 LSB | fast (tt and slow stop) | CI | reported |
+| gain_asymmetry | 3 % | 1.04 % | slow, sample 6 | CI | met |
+| ripple_code_shift | 1 LSB | 2 LSB (exact code 1.49 LSB), tt and slow stop | fast | CI | open |
+| we_potential_error | +/-12 mV | -3.79 mV (3 sigma) | slow, 30 samples | CI | met |
+| loop_phase_margin | 50 deg | 71.7 deg | slow | CI | met |
+| power | 40 uW | 26.94 uW (conveyor 7.06, integrator 0.79, comparator 1.57, bias 5.21, buffers 0.05, logic 12.25 as kit-cell transistors) | tt | CI, P | met |
+| model_agreement | 2 LSB | 1 LSB (exact codes 0.06 LSB apart) | tt | CI | met |
+| enob (stretch), model | 7.0 bit | 4.59 bit with the frame noise, 7.21 bit without | slow | CI | missed |
+| input_noise (stretch) | 30 pA | 278 pA folded into the code, 26.1 to 28.8 pA as a plain 1 kHz integral | slow | CI | missed |
+| conversion_sequence | 0 | stops at 45.05 us | tt | CI | open |
+| conversion_gain | +/-10 % | -2.01 % | slow | CI | met |
+| local_loop_phase_margin | 45 deg | 48.5 deg | slow | CI | met |
+| bias_startup | 100 us | 12.2 us | slow, sample 12 | CI | met |
+| logic_bench, logic_reset | 0 | 0, 0 | Icarus | CI | met |
+| logic_setup_slack, logic_hold_slack | 0 ns | 28.52 ns, 0.118 ns | flow corners | CI | met |
+| logic_route_violations | 0 | 0 | | CI | met |
+
+Run P is `make power-blocks` (commit e69916e), which meters each block in
+one frame at tt; its logic share is the power bench's figure of run CI.
 
 The conveyor's rows from its schematic and from its extracted layout are
 compared in section 4 of the datasheet. The drawn conveyor measures 154 um
@@ -68,7 +93,7 @@ The real-number model (model/linredox_model.sv) takes its parameters from
 short block benches at the corner that it runs (bench/model, through
 scripts/model_params.tcl) and runs with the conversion logic itself in
 Icarus. Against the whole circuit on transistors at +20 nA its exact codes
-differ by {EXACTDIFF} LSB in run CI, and the production trim, its ENOB and its
+differ by 0.02 to 0.07 LSB in run CI, and the production trim, its ENOB and its
 frame-to-frame dither are in sections 3, 6 and 8 of the datasheet.
 
 ## Set-up and use
@@ -98,15 +123,20 @@ made them on the first line, failures included, and none of them runs in
 CI. `make plots` installs matplotlib and NumPy from PyPI into build/venv.
 
 `.ci/run` installs the Debian packages it uses and calls `make check`.
-On a fresh clone of commit cc4c9df beside a read-only copy of ../shared,
-with an empty HOME, it took 41 minutes of wall time (2459 s) and 182 CPU
-minutes (10 894 s user, 50 s system) on this machine's 8 cores. It ended
+On a fresh clone of commit 7c5197f beside a read-only copy of ../shared,
+with an empty HOME, it took 43 minutes of wall time (2599 s) and 220 CPU
+minutes (13 137 s user, 59 s system) on this machine's 8 cores. It ended
 with SIGNOFF PASS for conveyor and crossings and SIGNOFF OPEN for linredox,
-whose failing rows all stand in signoff/pending, and exit 0. The CPU time
-is 2 minutes over the 180 that CI must stay within, and the largest shares
-are the copy bench (48 runs, about 50 CPU minutes), the kit-cell logic of
-the power bench (24 minutes), the conversion decks (26 minutes) and the trim
-search at fast.
+whose failing rows all stand in signoff/pending, with every planted fault
+caught (4 of 4), and exit 0. The CPU time is 40 minutes over the 180 that
+CI was held to before the model: the model bench adds about 20 CPU minutes
+(a whole-circuit run at +20 nA at each corner and the block benches at five
+points at tt), the ENOB bench about 8 and the second bias fault about 2.
+The largest shares are the copy bench (48 runs, about 55 CPU minutes), the
+kit-cell logic of the power bench (25 minutes), the conversion decks (26
+minutes) and the trim search at fast. The commits after 7c5197f change the
+documents, the pending list's wording and the command line of the datasheet
+sweep scripts, which CI does not run; the unit tests pass on them.
 
 ## Layout of the project
 
