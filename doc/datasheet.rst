@@ -369,7 +369,10 @@ other side of a count. The model's transfer curve at tt (run M) agrees
 with the transistor points of run T to within 0.11 LSB of exact code from
 -55 to +55 nA (doc/results/transfer_model.txt). Without mismatch the two
 DEM phases have the same parameters, so these runs do not exercise the
-model's DEM terms.
+model's DEM terms. The comparison is made without mismatch because each
+ngspice run draws the mismatch of its devices in the order of its own
+netlist, so a block bench and the whole circuit would not hold the same
+draw.
 
 The ENOB of the model for a sine of 50 nA at 15.001 Hz (3 cycles in 6944
 frames, coherent) is given in the following table (enob bench, run CI). The
