@@ -20,6 +20,40 @@ proc deck::slurp {path} {
     return $text
 }
 
+# ------------------------------------------------------------------------------
+# Figures printed by decks
+# ------------------------------------------------------------------------------
+
+# an ngspice number: no hexadecimal, infinity, NaN or padding
+set deck::number {-?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?}
+
+# Each name must stand at the start of a line as "name = number" exactly
+# once, followed by nothing but the window that meas prints after it. A
+# failed meas prints no such line, so its stale value is never read. Errors
+# start with the caller's name.
+proc deck::figures {text names caller} {
+    variable number
+    set found {}
+    foreach name $names {
+        set values {}
+        foreach {line value} [regexp -all -line -inline "^${name}\\s*=(.*)\$" $text] {
+            lappend values [string trim $value]
+        }
+        if {[llength $values] == 0} {
+            error "$caller: no figure $name"
+        }
+        if {[llength $values] > 1} {
+            error "$caller: figure $name printed [llength $values] times"
+        }
+        set value [lindex $values 0]
+        if {![regexp "^(${number})(\\s+(from|at|targ)=.*)?\$" $value -> value]} {
+            error "$caller: figure $name is '$value', not a number"
+        }
+        dict set found $name $value
+    }
+    return $found
+}
+
 # The corner's model lines from signoff, with its temperature and supply
 # replaced where a bench holds the macro at another point.
 proc deck::header {vdd temp} {

@@ -74,29 +74,8 @@ proc model_params::names {} {
 # Figures printed by the decks
 # ------------------------------------------------------------------------------
 
-# Each name must stand at the start of a line as "name = number" exactly
-# once. A failed meas prints no such line, so its stale value is never read.
 proc model_params::figures {text names} {
-    variable number
-    set found {}
-    foreach name $names {
-        set values {}
-        foreach {line value} [regexp -all -line -inline "^${name}\\s*=(.*)\$" $text] {
-            lappend values [string trim $value]
-        }
-        if {[llength $values] == 0} {
-            error "model_params: no figure $name"
-        }
-        if {[llength $values] > 1} {
-            error "model_params: figure $name printed [llength $values] times"
-        }
-        set value [lindex $values 0]
-        if {![regexp "^${number}\$" $value]} {
-            error "model_params: figure $name is '$value', not a number"
-        }
-        dict set found $name $value
-    }
-    return $found
+    return [deck::figures $text $names model_params]
 }
 
 # ------------------------------------------------------------------------------

@@ -14,30 +14,8 @@ namespace eval power {
 # Figures printed by ngspice
 # ------------------------------------------------------------------------------
 
-# Each name must stand at the start of a line as "name = number", as meas
-# prints it. A failed meas prints no such line, so its stale value is never
-# read.
 proc power::figures {text names} {
-    variable number
-    set found {}
-    foreach name $names {
-        set values {}
-        foreach {line value} [regexp -all -line -inline "^${name}\\s*=\\s*(\\S+)" $text] {
-            lappend values $value
-        }
-        if {[llength $values] == 0} {
-            error "power: no figure $name"
-        }
-        if {[llength $values] > 1} {
-            error "power: figure $name printed [llength $values] times"
-        }
-        set value [lindex $values 0]
-        if {![regexp "^${number}\$" $value]} {
-            error "power: figure $name is '$value', not a number"
-        }
-        dict set found $name $value
-    }
-    return $found
+    return [deck::figures $text $names power]
 }
 
 # the analysis time that rusage reports in a run folder's log
