@@ -4,26 +4,17 @@
 
 source [file join [file dirname [file normalize [info script]]] deck.tcl]
 
-namespace eval datasheet {
-    variable running 0
-}
+namespace eval datasheet {}
 
 # ------------------------------------------------------------------------------
 # Deck runs
 # ------------------------------------------------------------------------------
 
 # Runs ngspice on each deck in its own folder, at most jobs at once, each
-# under /usr/bin/time so that its CPU time is kept beside its log.
+# under /usr/bin/time so that its CPU time is kept beside its log. ngspice
+# exits non-zero on a stopped transient, so each outcome reads the log.
 proc datasheet::run_decks {decks {jobs 3}} {
-    variable running
-    set queue $decks
-    while {[llength $queue] > 0 || $running > 0} {
-        while {$running < $jobs && [llength $queue] > 0} {
-            start [lindex $queue 0]
-            set queue [lrange $queue 1 end]
-        }
-        vwait ::datasheet::running
-    }
+    deck::run_pool $decks $jobs 1
     set outcomes {}
     foreach path $decks {
         lappend outcomes [outcome $path]
@@ -31,42 +22,20 @@ proc datasheet::run_decks {decks {jobs 3}} {
     return $outcomes
 }
 
-proc datasheet::start {path} {
-    variable running
-    set folder [file dirname $path]
-    set name [file tail $path]
-    set stem [file rootname $name]
-    set channel [open "|sh -c {cd $folder && exec /usr/bin/time -f '%U %S' -o $stem.cpu ngspice -b $name > $stem.log 2>&1}" r]
-    fconfigure $channel -blocking 0
-    fileevent $channel readable [list datasheet::finish $channel]
-    incr running
-}
-
-# ngspice exits non-zero on a stopped transient; the log tells why.
-proc datasheet::finish {channel} {
-    variable running
-    read $channel
-    if {[eof $channel]} {
-        fconfigure $channel -blocking 1
-        catch {close $channel}
-        incr running -1
-    }
-}
-
 # Status of one finished deck: complete, stopped (with the time of the stop)
 # or failed (with the line that says why), and its CPU seconds.
 proc datasheet::outcome {path} {
     set stem [file rootname $path]
     set result [dict create deck $path status complete stop {} reason {} cpu [cpu_seconds $stem.cpu]]
-    set log [deck::slurp $stem.log]
-    set stop [stop_time $log]
+    set log [deck::output $path]
+    set stop [deck::stop_time $log]
     if {$stop ne ""} {
         dict set result status stopped
         dict set result stop $stop
         return $result
     }
     foreach line [split $log "\n"] {
-        if {[regexp {^\s*(Error|ERROR|Fatal)\b|[Mm]ismatched XSPICE|simulation\(s\) aborted} $line]} {
+        if {[regexp {^\s*(Error|ERROR|Fatal)\y|[Mm]ismatched XSPICE|simulation\(s\) aborted} $line]} {
             dict set result status failed
             dict set result reason [string trim $line]
             return $result
@@ -77,20 +46,6 @@ proc datasheet::outcome {path} {
         dict set result reason "ngspice did not finish its commands"
     }
     return $result
-}
-
-# Time of a transient that stopped on its minimum step, or an empty string.
-proc datasheet::stop_time {log} {
-    if {[regexp {[Tt]imestep too small;?\s*time\s*=\s*([-+0-9.eE]+)} $log -> time]} {
-        if {![string is double -strict $time]} {
-            error "datasheet: stop time '$time' is not a number"
-        }
-        return $time
-    }
-    if {[regexp {[Tt]imestep too small} $log]} {
-        error "datasheet: a stop without its time"
-    }
-    return {}
 }
 
 # User and system seconds from the last line that /usr/bin/time wrote.

@@ -100,29 +100,34 @@ proc deck::write {source target vdd temp {overrides {}} {commands {}}} {
     close $channel
 }
 
-# Runs ngspice on each deck in its own folder, at most jobs at once
-# (LINREDOX_JOBS, 4 unless set), starting the next as soon as one ends, and
-# fails when any of them fails or reports an error. Standard error goes to
-# its own file, because ngspice's notes there can land inside an echoed line.
-proc deck::run_all {decks} {
-    variable ended
-    set jobs 4
-    if {[info exists ::env(LINREDOX_JOBS)]} {
-        set jobs $::env(LINREDOX_JOBS)
-        if {![regexp {^[1-9][0-9]*$} $jobs]} {
-            error "deck: LINREDOX_JOBS is '$jobs', not a count"
-        }
+# Starts ngspice on one deck in its own folder and returns the pipe, which
+# ends with the run. Standard error goes to its own file, because ngspice's
+# notes there can land inside an echoed line; with timed set, /usr/bin/time
+# writes the run's user and system seconds beside its log.
+proc deck::start {path {timed 0}} {
+    set folder [file dirname $path]
+    set name [file tail $path]
+    set stem [file rootname $name]
+    set command "ngspice -b $name > $stem.log 2> $stem.err"
+    if {$timed} {
+        set command "/usr/bin/time -f '%U %S' -o $stem.cpu $command"
     }
-    set failed {}
+    return [open "|sh -c {cd $folder && exec $command}" r]
+}
+
+# Runs each deck, at most jobs at once, starting the next as soon as one
+# ends, and returns the message of every run that exited with an error,
+# keyed by its deck.
+proc deck::run_pool {decks jobs {timed 0}} {
+    variable ended
+    set exits {}
     set queue $decks
     set running {}
     while {[llength $queue] > 0 || [dict size $running] > 0} {
         while {[llength $queue] > 0 && [dict size $running] < $jobs} {
             set path [lindex $queue 0]
             set queue [lrange $queue 1 end]
-            set folder [file dirname $path]
-            set name [file tail $path]
-            set channel [open "|sh -c {cd $folder && exec ngspice -b $name > [file rootname $name].log 2> [file rootname $name].err}" r]
+            set channel [start $path $timed]
             fconfigure $channel -blocking 0
             fileevent $channel readable [list set ::deck::ended $channel]
             dict set running $channel $path
@@ -137,12 +142,48 @@ proc deck::run_all {decks} {
         dict unset running $channel
         fconfigure $channel -blocking 1
         if {[catch {close $channel} message]} {
-            lappend failed "$path: $message"
+            dict set exits $path $message
         }
     }
+    return $exits
+}
+
+# Both output files of a finished deck.
+proc deck::output {path} {
+    set stem [file rootname $path]
+    return "[slurp $stem.log]\n[slurp $stem.err]"
+}
+
+# Time of a transient that stopped on its minimum step, or an empty string.
+proc deck::stop_time {log} {
+    if {[regexp {[Tt]imestep too small;?\s*time\s*=\s*([-+0-9.eE]+)} $log -> time]} {
+        if {![string is double -strict $time]} {
+            error "deck: stop time '$time' is not a number"
+        }
+        return $time
+    }
+    if {[regexp {[Tt]imestep too small} $log]} {
+        error "deck: a stop without its time"
+    }
+    return {}
+}
+
+# Runs every deck (at most LINREDOX_JOBS at once, 4 unless set) and fails
+# when any of them fails or reports an error.
+proc deck::run_all {decks} {
+    set jobs 4
+    if {[info exists ::env(LINREDOX_JOBS)]} {
+        set jobs $::env(LINREDOX_JOBS)
+        if {![regexp {^[1-9][0-9]*$} $jobs]} {
+            error "deck: LINREDOX_JOBS is '$jobs', not a count"
+        }
+    }
+    set failed {}
+    dict for {path message} [run_pool $decks $jobs] {
+        lappend failed "$path: $message"
+    }
     foreach path $decks {
-        set log "[slurp "[file rootname $path].log"]\n[slurp "[file rootname $path].err"]"
-        foreach line [split $log "\n"] {
+        foreach line [split [output $path] "\n"] {
             if {[regexp {^\s*Error|[Tt]imestep too small|[Mm]ismatched XSPICE} $line]} {
                 lappend failed "$path: $line"
                 break

@@ -35,8 +35,7 @@ proc bench::start_transistors {folder vdd temp} {
     file mkdir $folder
     set path [file join $folder model.spice]
     deck::write [file join $deck::root bench model.spice] $path $vdd $temp
-    set channel [open "|sh -c {cd $folder && exec ngspice -b model.spice > model.log 2> model.err}" r]
-    return [list $path $channel]
+    return [list $path [deck::start $path]]
 }
 
 # A run that stops on 'timestep too small' (the note on stalled time steps)
@@ -47,13 +46,11 @@ proc bench::finish_transistors {job vdd} {
     lassign $job path channel
     set failed [catch {close $channel} message]
     set folder [file dirname $path]
-    set log "[deck::slurp [file join $folder model.log]]\n[deck::slurp [file join $folder model.err]]"
-    set stopped {}
+    set log [deck::output $path]
+    set stopped [deck::stop_time $log]
     foreach line [split $log "\n"] {
-        if {[regexp {[Tt]imestep too small; time = (\S+),} $line -> time]} {
-            set stopped $time
-        } elseif {[regexp {^\s*Error|[Mm]ismatched XSPICE} $line]
-                  && ![regexp {incomplete or empty netlist} $line]} {
+        if {[regexp {^\s*Error|[Mm]ismatched XSPICE} $line]
+                && ![regexp {incomplete or empty netlist} $line]} {
             error "model bench: the transistor run said '$line'"
         }
     }

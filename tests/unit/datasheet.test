@@ -135,16 +135,16 @@ test time-constant {the time constant is the smallest above every failing point}
 # ------------------------------------------------------------------------------
 
 test stop-time {the time of a stop is read from the log} -body {
-    datasheet::stop_time "doAnalyses: TRAN:  Timestep too small; time = 4.51503e-05, timestep = 1.25e-19: cause unrecorded."
+    deck::stop_time "doAnalyses: TRAN:  Timestep too small; time = 4.51503e-05, timestep = 1.25e-19: cause unrecorded."
 } -result 4.51503e-05
 
 test stop-none {a log without a stop has no stop time} -body {
-    datasheet::stop_time "No. of Data Rows : 3354"
+    deck::stop_time "No. of Data Rows : 3354"
 } -result {}
 
 test stop-garbled {a stop without its time fails} -body {
-    datasheet::stop_time "Timestep too small"
-} -returnCodes error -result {datasheet: a stop without its time}
+    deck::stop_time "Timestep too small"
+} -returnCodes error -result {deck: a stop without its time}
 
 test cpu-with-status {CPU time is read below the exit status line} -body {
     set path [file join $::work run.cpu]
@@ -157,6 +157,36 @@ test cpu-with-status {CPU time is read below the exit status line} -body {
 test cpu-missing {a run without its CPU time fails} -body {
     datasheet::cpu_seconds [file join $::work none.cpu]
 } -returnCodes error -match glob -result {datasheet: no CPU time at *}
+
+# a finished deck's files: log, standard error and CPU time
+proc finished_run {name log err} {
+    set folder [file join $::work $name]
+    file mkdir $folder
+    foreach {suffix text} [list log $log err $err cpu "1.5 0.5"] {
+        set channel [open [file join $folder run.$suffix] w]
+        puts $channel $text
+        close $channel
+    }
+    return [file join $folder run.spice]
+}
+
+test outcome-complete {a run that ends its commands is complete} -body {
+    dict get [datasheet::outcome [finished_run complete "No. of Data Rows : 3\nNote: Simulation executed from .control section" ""]] status
+} -result complete
+
+test outcome-error {an error line on standard error fails the run} -body {
+    set path [finished_run error "Note: Simulation executed from .control section" "Error: no such vector 9"]
+    list [dict get [datasheet::outcome $path] status] [dict get [datasheet::outcome $path] reason]
+} -result {failed {Error: no such vector 9}}
+
+test outcome-stopped {a stop on the minimum step gives its time} -body {
+    set path [finished_run stopped "" "doAnalyses: TRAN:  Timestep too small; time = 7.35e-05, timestep = 6.25e-21: cause unrecorded."]
+    list [dict get [datasheet::outcome $path] status] [dict get [datasheet::outcome $path] stop]
+} -result {stopped 7.35e-05}
+
+test outcome-unfinished {a run that never ends its commands fails} -body {
+    dict get [datasheet::outcome [finished_run unfinished "No. of Data Rows : 3" ""]] status
+} -result failed
 
 test provenance-commit {the first line names the commit the run kept} -body {
     foreach corner {tt slow} {
