@@ -19,6 +19,6 @@ starts with Error, but the pattern used \b, which in Tcl's regular
 expressions is a backspace and not a word boundary, so no such line ever
 matched. A run with an error line and an ended control section then read
 as complete. The pattern now uses \y, with unit tests of a complete, a
-failed, a stopped and an unfinished run. The recorded sweeps are not
-affected: each run's table was read frame by frame, and every run of the
-transfer and supply-dip tables gave its frames.
+failed, a stopped and an unfinished run. The transfer and supply-dip
+tables are not affected, since every run gave its frames. The
+electrode-range runs were not checked again for error lines.
