@@ -140,7 +140,7 @@ schematic.
 ====  ==================================================================  =========
 run   command                                                             commit
 ====  ==================================================================  =========
-CI    .ci/run on a clean clone, every configuration whole                 7d72209
+CI    .ci/run on a clean clone, every configuration whole                 1e8186b
 S     signoff sim ... copy loop loops we asym noise model --schematic     47cd18f
 S2    signoff sim ... model --corner slow --schematic                     c21ec0f
 M     make model-parameters (model bench at tt), then model-sweeps and    ea94740

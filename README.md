@@ -38,7 +38,7 @@ integrator, comparator and bias block from their schematics with estimated
 wire loads. Worst means the worst value over the corners tt (1.2 V, 27 C),
 slow (ss, 1.08 V, 0 C, wcs passives) and fast (ff, 1.32 V, 70 C, bcs
 passives) and, where the row has samples, over its fixed-seed mismatch
-samples. Run CI is `.ci/run` on a clean clone of commit 7d72209, which runs
+samples. Run CI is `.ci/run` on a clean clone of commit 1e8186b, which runs
 every configuration whole. Run S is `signoff sim signoff/linredox.toml copy
 loop loops we asym noise model --schematic` (commit 47cd18f), and the
 crossings of the ranges are in [doc/crossings.rst](doc/crossings.rst).
@@ -123,20 +123,21 @@ made them on the first line, failures included, and none of them runs in
 CI. `make plots` installs matplotlib and NumPy from PyPI into build/venv.
 
 `.ci/run` installs the Debian packages it uses and calls `make check`.
-On a fresh clone of commit 7d72209 beside a read-only copy of ../shared,
-with an empty HOME, it took 43 minutes of wall time (2557 s) and 218 CPU
-minutes (12 988 s user, 57 s system) on this machine's 8 cores. It ended
+On a fresh clone of commit 1e8186b beside a read-only copy of ../shared,
+with an empty HOME, it took 46 minutes of wall time (2757 s) and 231 CPU
+minutes (13 801 s user, 62 s system) on this machine's 8 cores. It ended
 with SIGNOFF PASS for conveyor and crossings and SIGNOFF OPEN for linredox,
 whose failing rows all stand in signoff/pending, with every planted fault
-caught (4 of 4), and exit 0. An earlier clean-clone run of commit 7c5197f
-gave the same table of figures. The CPU time is 38 minutes over the 180
-that CI was held to before the model: the model bench adds about 20 CPU
-minutes (a whole-circuit run at +20 nA at each corner and the block benches
-at five points at tt), the ENOB bench about 8 and the second bias fault
-about 2. The largest shares are the copy bench (48 runs, about 55 CPU
-minutes), the kit-cell logic of the power bench (25 minutes), the
-conversion decks (26 minutes) and the trim search at fast. The commits
-after 7d72209 change only the README and the datasheet.
+caught (4 of 4), and exit 0. Earlier clean-clone runs of commits 7c5197f
+and 7d72209 (2557 s, 218 CPU minutes) gave the same table of figures. The
+CPU time is 38 to 51 minutes over the 180 that CI was held to before the
+model: the model bench adds about 20 CPU minutes (a whole-circuit run at
++20 nA at each corner and the block benches at five points at tt), the
+ENOB bench about 8 and the second bias fault about 2. The largest shares
+are the copy bench (48 runs, about 55 CPU minutes), the kit-cell logic of
+the power bench (25 minutes), the conversion decks (26 minutes) and the
+trim search at fast. The commits after 1e8186b change only the README, the
+datasheet's run table and the design notes.
 
 ## Layout of the project
 
