@@ -171,7 +171,7 @@ the mismatch draw, and the reported rows give their greatest value.
 row                      limit                  schematic (run S)       extracted (run CI)      status
 =======================  =====================  ======================  ======================  ================
 copy_error_50n           <= 1 %                 0.372 %, fast s11       0.482 %, fast s11       met
-copy_error_1n            <= 50 pA               48.5 pA, fast s11       29.3 pA, fast s3        met
+copy_error_1n            <= 50 pA               48.5 pA, fast s11       29.3 pA, fast s3        missed
 copy_error_50n_dem_off   reported               3.96 %, fast s9         3.17 %, slow s14        reported
 copy_error_1n_dem_off    reported               1594 pA, fast s9        1144 pA, fast s16       reported
 gain_error_trimmed       >= -1.37, <= 1.37 LSB                          -0.496 LSB, slow        met
@@ -194,6 +194,15 @@ logic_setup_slack        >= 0 ns                                        28.5 ns,
 logic_hold_slack         >= 0 ns                                        0.118 ns, tt            met
 logic_route_violations   <= 0                                           0, tt                   met
 =======================  =====================  ======================  ======================  ================
+
+copy_error_1n fails over mismatch at tt and fast when q_out is judged
+against the electrode's source current. The 29.3 pA is judged against the
+conveyor's own WE current (SR-2, SR-3).
+
+The copy rows hold iout at a fixed potential within its range on vint. The
+charge of the conveyor's output node as iout rides on vint is a gain term
+that the trim removes (see the untrimmed gain below), and it is not part of
+the copy rows.
 
 The trim bench of run CI chose trim 18 at tt and slow and trim 17 at fast,
 from untrimmed errors of -1.52, -1.73 and -0.73 LSB, and its twelve held
@@ -481,7 +490,10 @@ figure. The ripple row misses at tt and fast, where the code shifts by
 3 LSB and 2 LSB (exact codes 1.34 and 1.49 LSB) while WE moves by at most
 6.6 uV, so the shift enters through a path other than the electrode, which
 is not yet found and fixed. The ENOB and the input noise, both stretch
-rows, are missed as sections 4 and 8 give. The review cases SR-2 to SR-4
+rows, are missed as sections 4 and 8 give. copy_error_1n is missed as
+well: judged against the electrode's source current it fails 50 pA over
+mismatch at tt and fast, which SR-2 and SR-3 are to fix. The review cases
+SR-2 to SR-4
 and SR-6 to SR-9 are not built yet.
 
 A strobe cycle of the whole circuit costs about 150 accepted time points,

@@ -159,7 +159,9 @@ keeps it open.
        which moved the regulator offsets, the skew was re-centred, the DEM
        phase risers keep clear of the mirror drains, the regulator loads
        got dummies and the PMOS regulator pair grew. The extracted conveyor
-       reads 27.9 pA at fast (clean-clone run of commit cc4c9df).
+       reads 27.9 pA at fast (clean-clone run of commit cc4c9df) against
+       its own WE current; against the electrode's source it fails over
+       mismatch (SR-2, SR-3).
      - copy bench (error terms printed beside the row); notes on the copy
        error at fast and on the copy error of the extracted conveyor
    * - FC-3
@@ -268,7 +270,7 @@ fixed names the pending item that keeps it open.
        still stop stand in signoff/pending
    * - SR-2
      - The NMOS output regulator's offset sits outside the DEM swap, so
-       copy_error_1n rests on the mismatch draw at fast.
+       copy_error_1n fails over mismatch.
      - major
      - Not built yet: the regulators move inside the DEM.
      - pending item SR-2

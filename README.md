@@ -47,7 +47,7 @@ was lengthened to 95 us. The crossings of the ranges are in
 | row | limit | worst | where | run | status |
 |---|---|---|---|---|---|
 | copy_error_50n | 1 % | 0.482 % | fast, sample 11 | CI | met |
-| copy_error_1n | 50 pA | 29.3 pA | fast, sample 3 | CI | met |
+| copy_error_1n | 50 pA | 29.3 pA | fast, sample 3 | CI | missed |
 | copy_error_50n_dem_off (reported) | none | 3.17 % (greatest of the samples) | | CI | reported |
 | copy_error_1n_dem_off (reported) | none | 1144 pA (greatest of the samples) | | CI | reported |
 | gain_error_trimmed | +/-1.37 LSB | -0.496 LSB (all twelve held points from -0.496 to +0.051 LSB) | slow, 1.32 V, 70 C | CI | met |
