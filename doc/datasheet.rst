@@ -167,33 +167,33 @@ blank schematic entry was not run on the schematic, and "no value" is a run
 that gave no figure (section 11). The sample numbers (s3 for sample 3) name
 the mismatch draw, and the reported rows give their greatest value.
 
-=======================  =====================  ======================  ======================  ================
-row                      limit                  schematic (run S)       extracted (run CI)      status
-=======================  =====================  ======================  ======================  ================
-copy_error_50n           <= 1 %                 0.372 %, fast s11       0.482 %, fast s11       met
-copy_error_1n            <= 50 pA               48.5 pA, fast s11       29.3 pA, fast s3        missed
-copy_error_50n_dem_off   reported               3.96 %, fast s9         3.17 %, slow s14        reported
-copy_error_1n_dem_off    reported               1594 pA, fast s9        1144 pA, fast s16       reported
-gain_error_trimmed       >= -1.37, <= 1.37 LSB                          -0.496 LSB, slow        met
-gain_error_untrimmed     reported                                       -1.73 LSB, slow         reported
-gain_asymmetry           <= 3 %                 1.06 %, fast s8         1.04 %, slow s6         met
-ripple_code_shift        <= 1 LSB                                       3 LSB, tt               open
-we_potential_error       >= -12, <= 12 mV       -2.69 mV, slow 3 sigma  -3.79 mV, slow 3 sigma  met
-loop_phase_margin        >= 50 deg              74.1 deg, slow          71.7 deg, slow          met
-power                    <= 40 uW                                       38.5 uW, tt             met
-model_agreement          <= 2 LSB               1 LSB, fast (S and S2)  0.069 LSB, fast (CI, M) met
-enob                     >= 7 bit                                       4.58 bit, slow          missed (stretch)
-input_noise              <= 30 pA               275 pA, slow            278 pA, slow            missed (stretch)
-conversion_sequence      <= 0                                           no value                open
-conversion_gain          >= -10, <= 10 %                                -1.80 %, slow           met
-local_loop_phase_margin  >= 45 deg              51.4 deg, slow          48.5 deg, slow          met
-bias_startup             <= 100 us                                      12.2 us, slow s12       met
-logic_bench              <= 0                                           0, tt                   met
-logic_reset              <= 0                                           0, tt                   met
-logic_setup_slack        >= 0 ns                                        28.5 ns, tt             met
-logic_hold_slack         >= 0 ns                                        0.118 ns, tt            met
-logic_route_violations   <= 0                                           0, tt                   met
-=======================  =====================  ======================  ======================  ================
+=======================  =====================  ======================  ========================  ================
+row                      limit                  schematic (run S)       extracted (run CI)        status
+=======================  =====================  ======================  ========================  ================
+copy_error_50n           <= 1 %                 0.372 %, fast s11       0.482 %, fast s11         met
+copy_error_1n            <= 50 pA               48.5 pA, fast s11       29.3 pA, fast s3          missed
+copy_error_50n_dem_off   reported               3.96 %, fast s9         3.17 %, slow s14          reported
+copy_error_1n_dem_off    reported               1594 pA, fast s9        1144 pA, fast s16         reported
+gain_error_trimmed       >= -1.37, <= 1.37 LSB                          -0.496 LSB, slow          met
+gain_error_untrimmed     reported                                       -1.73 LSB, slow           reported
+gain_asymmetry           <= 3 %                 1.06 %, fast s8         1.04 %, slow s6           met
+ripple_code_shift        <= 1 LSB                                       3 LSB, tt                 open
+we_potential_error       >= -12, <= 12 mV       -2.69 mV, slow 3 sigma  -3.79 mV, slow 3 sigma    met
+loop_phase_margin        >= 50 deg              74.1 deg, slow          71.7 deg, slow            met
+power                    <= 40 uW                                       38.5 uW, tt               met
+model_agreement          <= 2 LSB               1 LSB, fast (S and S2)  0.069 LSB, fast (CI, M)   met
+enob                     >= 7 bit                                       4.58 bit, slow            missed (stretch)
+input_noise              <= 30 pA               275 pA, slow            278 pA, slow              missed (stretch)
+conversion_sequence      <= 0                                           no value                  open
+conversion_gain          >= -10, <= 10 %                                -1.80 %, slow             met
+local_loop_phase_margin  >= 45 deg              51.4 deg, slow          48.5 deg, slow            met
+bias_startup             <= 100 us                                      12.2 us, slow s12         met
+logic_bench              <= 0                                           0, tt                     met
+logic_reset              <= 0                                           0, tt                     met
+logic_setup_slack        >= 0 ns                                        28.5 ns, tt               met
+logic_hold_slack         >= 0 ns                                        0.118 ns, tt              met
+logic_route_violations   <= 0                                           0, tt                     met
+=======================  =====================  ======================  ========================  ================
 
 copy_error_1n fails over mismatch at tt and fast when q_out is judged
 against the electrode's source current. The 29.3 pA is judged against the
