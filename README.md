@@ -140,25 +140,23 @@ empty HOME and nothing else running, it exited 0 after 58 minutes of wall
 time (3504 s) and 330 CPU minutes (19 744 s user, 88 s system) on this
 machine's 8 cores: SIGNOFF PASS for conveyor and crossings, every planted
 fault caught (4 of 4), and SIGNOFF OPEN for linredox, whose two failing rows
-(ripple_code_shift, conversion_sequence) stand in signoff/pending. On a
-fresh clone of commit 68b0375 beside a read-only copy of ../shared, with an
-empty HOME, it took 71 minutes of wall time (4241 s) and 288 CPU minutes
-(17 291 s user, 78 s system) on this machine's 8 cores, while other
-simulations outside the run kept the machine loaded about twice over for its
-first 40 minutes. It ended with SIGNOFF PASS for conveyor and crossings,
-every planted fault caught (4 of 4), and SIGNOFF FAIL for linredox, from
-model_agreement at slow (above), so it exited 2; the other failing rows
-stand in signoff/pending. The figures of both runs miss the budget of 180
-CPU minutes and 40 minutes of wall time that lets a 2-core machine finish
-within CI's 120 minutes. The whole-circuit rows now run to the end at every
-corner, and a strobe cycle costs about 150 time points: the trim bench took
-about 25 minutes of wall time a corner, the sequence 25 CPU minutes to its
-stop, and the conversion bench's frame at 55 nA read 513 s of ngspice's
-transient analysis time at tt on the loaded machine and 191 s at fast,
-against the aim of 30 s. The power bench, which takes its logic share from
-the flow, took 6.2 CPU minutes in run W of the datasheet against about 27
-for the kit-cell logic, and the copy bench takes a 200 ns maximum step,
-which costs 40 % less and moved its figures by at most 0.6 pA.
+(ripple_code_shift, conversion_sequence) stand in signoff/pending. Run CI of
+the results table, on commit 68b0375 in the same way, took 71 minutes of
+wall time (4241 s) and 288 CPU minutes (17 291 s user, 78 s system) while
+other simulations kept the machine loaded about twice over for its first 40
+minutes, and ended SIGNOFF FAIL for linredox, from model_agreement at slow
+(above), so it exited 2; the other failing rows stand in signoff/pending.
+The figures of both runs miss the budget of 180 CPU minutes and 40 minutes
+of wall time that lets a 2-core machine finish within CI's 120 minutes. The
+whole-circuit rows now run to the end at every corner, and a strobe cycle
+costs about 150 time points: the trim bench took about 25 minutes of wall
+time a corner, the sequence 25 CPU minutes to its stop, and the conversion
+bench's frame at 55 nA read 513 s of ngspice's transient analysis time at tt
+on the loaded machine and 191 s at fast, against the aim of 30 s. The power
+bench, which takes its logic share from the flow, took 6.2 CPU minutes in
+run W of the datasheet against about 27 for the kit-cell logic, and the copy
+bench takes a 200 ns maximum step, which costs 40 % less and moved its
+figures by at most 0.6 pA.
 
 ## Layout of the project
 
